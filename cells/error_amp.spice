@@ -1,0 +1,86 @@
+* Error amplifier and gate driver
+
+.subckt error_amp vin vaux vss vref vfb nbias irep gate
+
+* replica sense
+* common gate at vref holds irep near 2 vref, the regulated VOUT, so the replica sees the pass
+* device's own VDS and goes off with it in dropout
+* 5u x 0.45u: |VGS| near 0.5 V from 1 nA to 300 nA keeps irep under VIN at ss, 1.1 V, 500 uA
+xsense nrep vref irep irep sg13_hv_pmos w=5u l=0.45u ng=1
+* 1u x 4u: the nbias unit, so every copy below counts in I_rep
+xrepdiode nrep nrep vss vss sg13_lv_nmos w=1u l=4u ng=1
+* about 1 pF on the replica diode
+* slows the regenerative start of the bias, which the transient solver otherwise fails to follow
+xrepcap nrep vss cap_cmim w=26u l=26u
+
+* fixed bias into VIN, two series units
+xfixtop fixmid nbias fixlow vss sg13_lv_nmos w=1u l=4u ng=1
+xfixbot fixlow nbias vss vss sg13_lv_nmos w=1u l=4u ng=1
+* HV cascode, gate at vaux: the drain reaches VIN
+xfixcasc pbias_in vaux fixmid vss sg13_hv_nmos w=1u l=1u ng=1
+
+* replica share into VIN, 3 I_rep
+xrepcopy repmid nrep vss vss sg13_lv_nmos w=3u l=4u ng=3
+xrepcasc pbias_in vaux repmid vss sg13_hv_nmos w=3u l=1u ng=3
+
+* VIN-side diode, tail source and cascode bias source
+* 2u x 1u unit: subthreshold at the fixed part, saturated at 1 uA with 0.2 V of headroom
+xpdiode pbias_in pbias_in vin vin sg13_hv_pmos w=2u l=1u ng=1
+xtail tail pbias_in vin vin sg13_hv_pmos w=4u l=1u ng=2
+xcascsrc casc pbias_in vin vin sg13_hv_pmos w=2u l=1u ng=1
+
+* cascode bias, one HV and one LV diode
+* places the fold nodes one LV VGS above ground, matching the sinks below them
+xcascdiode casc casc cascmid vss sg13_hv_nmos w=2u l=1u ng=1
+xcasclow cascmid cascmid vss vss sg13_lv_nmos w=2u l=4u ng=2
+
+* input pair, own well on the tail
+* 8u x 2u: moderate inversion at 750 nA keeps the tail node under 0.9 V
+xinref fold1 vref tail tail sg13_lv_pmos w=8u l=2u ng=4
+xinfb fold2 vfb tail tail sg13_lv_pmos w=8u l=2u ng=4
+
+* fold sinks, 2 I_B fixed plus 6 I_rep each
+xsinkfix1 fold1 nbias vss vss sg13_lv_nmos w=2u l=4u ng=2
+xsinkrep1 fold1 nrep vss vss sg13_lv_nmos w=6u l=4u ng=6
+xsinkfix2 fold2 nbias vss vss sg13_lv_nmos w=2u l=4u ng=2
+xsinkrep2 fold2 nrep vss vss sg13_lv_nmos w=6u l=4u ng=6
+
+* cascodes into the VIN branch
+* HV: upper and out reach VIN when their branch is off
+xcasc1 upper casc fold1 vss sg13_hv_nmos w=2u l=1u ng=1
+xcasc2 out casc fold2 vss sg13_hv_nmos w=2u l=1u ng=1
+
+* mirror load from VIN
+* 4u x 2u: low DIBL, since the diode and out sit up to 1.3 V apart
+xmirdiode upper upper vin vin sg13_hv_pmos w=4u l=2u ng=2
+xmirout out upper vin vin sg13_hv_pmos w=4u l=2u ng=2
+
+* output diode, gain I_in / I_out near 40 dB
+* HV device: its copies below must be off at zero load, where out sits near 0 V
+xoutdiode out out vss vss sg13_hv_nmos w=1u l=1u ng=1
+
+* output bleed, I_rep/8 from eight series units
+* cancels the replica's positive feedback through the tail, which otherwise leaves the bias loop
+* near neutral and the gain far above 40 dB at heavy load
+xbleed1 out nrep bleed1 vss sg13_lv_nmos w=1u l=4u ng=1
+xbleed2 bleed1 nrep bleed2 vss sg13_lv_nmos w=1u l=4u ng=1
+xbleed3 bleed2 nrep bleed3 vss sg13_lv_nmos w=1u l=4u ng=1
+xbleed4 bleed3 nrep bleed4 vss sg13_lv_nmos w=1u l=4u ng=1
+xbleed5 bleed4 nrep bleed5 vss sg13_lv_nmos w=1u l=4u ng=1
+xbleed6 bleed5 nrep bleed6 vss sg13_lv_nmos w=1u l=4u ng=1
+xbleed7 bleed6 nrep bleed7 vss sg13_lv_nmos w=1u l=4u ng=1
+xbleed8 bleed7 nrep vss vss sg13_lv_nmos w=1u l=4u ng=1
+
+* gate pull-down, eight copies of the output diode
+xpulldown gate out limit vss sg13_hv_nmos w=8u l=1u ng=8
+
+* pull-down limit, 500 nbias units (1.5 uA)
+* caps the start-up inrush near 3 mA, because the replica feedback through the bias is regenerative
+* while VOUT is far below regulation
+xlimit limit nbias vss vss sg13_lv_nmos w=500u l=4u ng=50
+
+* gate pull-up, diode of W/2000 of the pass device
+* the pass device mirrors it, and the gate node stays low impedance at every load
+xpullup gate gate vin vin sg13_hv_pmos w=1.5u l=0.45u ng=1
+
+.ends error_amp

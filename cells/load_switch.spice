@@ -1,0 +1,63 @@
+* Load switch and drivers
+
+.subckt load_switch vaux vss vout vbat vload q qb bias_ok ready
+
+* Switch from the backup cell
+* 40u at l = 0.13u: about 70 ohm, 35 mV at 500 uA. It is no wider because
+* while it is off it leaks from vbat into vout, about 20 nA at ff and 70 C.
+xbat vload gate_bat vbat vaux sg13_lv_pmos w=40u l=0.13u ng=8
+
+* Switch from vout, two halves in series
+* Each half has its well on its outer terminal, which is the highest node of
+* that half whenever it is off, so neither sees body effect while on. With the
+* wells on vaux the path collapsed near the release level, where the gate
+* drive is only VOUT. 240u each: about 30 mV at 500 uA with VOUT at 0.6 V.
+xout1 middle gate_out vout vout sg13_lv_pmos w=240u l=0.13u ng=48
+xout2 vload gate_out middle vload sg13_lv_pmos w=240u l=0.13u ng=48
+
+* Ground the middle while off
+* Leakage from the cell side goes to ground here instead of lifting vout in the dark.
+xground middle out_off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* Drive the vout switch once the cell switch is off
+* The pull-ups are weak (0.5u x 1u), so a switch gate rises over tens of ns
+* and the selector can refill vaux meanwhile. The pull-downs (1u x 0.13u) turn
+* a switch on within a few ns, which keeps the break well under 1 us.
+xgop1 gate_out q vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+xgop2 gate_out bat_off vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+xgon1 gate_out q gate_out_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xgon2 gate_out_mid bat_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Drive the cell switch once the vout switch is off
+xgbp1 gate_bat qb vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+xgbp2 gate_bat out_off vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+xgbn1 gate_bat qb gate_bat_mid vss sg13_lv_nmos w=1u l=0.13u ng=1
+xgbn2 gate_bat_mid out_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* Sense the gates
+* The first inverters have a stacked weak pull-down and trip near 0.56 V, so a
+* switch counts as off only once its gate is well above the midpoint.
+xsbp1 bat_on gate_bat vaux vaux sg13_lv_pmos w=0.6u l=0.13u ng=1
+xsbn1 bat_on gate_bat bat_stack vss sg13_lv_nmos w=0.15u l=2u ng=1
+xsbn1b bat_stack gate_bat vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+xsbp2 bat_off bat_on vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+xsbn2 bat_off bat_on vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xsop1 out_on gate_out vaux vaux sg13_lv_pmos w=0.6u l=0.13u ng=1
+xson1 out_on gate_out out_stack vss sg13_lv_nmos w=0.15u l=2u ng=1
+xson1b out_stack gate_out vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+xsop2 out_off out_on vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+xson2 out_off out_on vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* Report the vout path once the bias is valid
+* Logic here and above has long PMOS and minimum-length NMOS, the
+* lowest-leakage choice for each at ff and 70 C. bias_ok gates ready because
+* at power-up every switch gate starts at ground, so the gate sense alone
+* would show the vout path on while vaux is still rising.
+xreadyp1 ready_n out_on vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+xreadyp2 ready_n bias_ok vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+xreadyn1 ready_n out_on ready_mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xreadyn2 ready_mid bias_ok vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xreadyp ready ready_n vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+xreadyn ready ready_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+.ends load_switch

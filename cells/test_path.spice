@@ -1,0 +1,57 @@
+* Production test path
+
+.subckt test_path vaux vss test vout vpad nbias ipad ltop
+
+* Pull test down, I_B/2 from two series units
+xm1 pull nbias vss vss sg13_lv_nmos w=1u l=4u ng=1
+xm2 test nbias pull vss sg13_lv_nmos w=1u l=4u ng=1
+
+* Buffer test
+* 1u x 0.5u: test edges are microseconds long, so small gates suffice
+xm3 test_n test vaux vaux sg13_lv_pmos w=1u l=0.5u ng=1
+* 0.15u x 0.13u: off while test is low, and the shortest LV device leaks least
+xm4 test_n test vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xm5 test_on test_n vaux vaux sg13_lv_pmos w=1u l=0.5u ng=1
+xm6 test_on test_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* Sink 100 I_B into ipad
+* 100 fingers of the nbias unit. The gate stays on nbias in both modes,
+* because a switch there would leak into the reference.
+xm7 drain nbias vss vss sg13_lv_nmos w=100u l=4u ng=100
+* 200u x 0.5u: a low VGS keeps the amplifier output within its range
+xm8 switched cascode drain vss sg13_lv_nmos w=200u l=0.5u ng=100
+* 10u x 0.5u: cuts ipad off while test is low, with its gate at vaux
+xm9 ipad test_n switched vaux sg13_lv_pmos w=10u l=0.5u ng=2
+
+* Supply the amplifier in test mode
+* 2u x 0.5u: a header that carries under 2 I_B
+xm10 head test_n vaux vaux sg13_lv_pmos w=2u l=0.5u ng=1
+
+* Bias the amplifier tail from one nbias unit
+xm11 mirror nbias vss vss sg13_lv_nmos w=1u l=4u ng=1
+xm12 mirror mirror head vaux sg13_lv_pmos w=1u l=4u ng=1
+* 2 fingers: a tail of about 2 I_B
+xm13 tail mirror head vaux sg13_lv_pmos w=2u l=4u ng=2
+
+* Hold the copy's drain at nbias
+* The output device of the reference is a diode, so the copy matches it only
+* at the same drain voltage. That voltage is under 4 V_T at ff and 70 C, where
+* 1 mV of difference moves the copy by about 0.6 percent.
+* 4u x 4u pair: PMOS inputs work at the 50 to 170 mV of nbias
+xm14 fold nbias tail vaux sg13_lv_pmos w=4u l=4u ng=2
+xm15 cascode drain tail vaux sg13_lv_pmos w=4u l=4u ng=2
+* 2u x 4u mirror: long devices for matching at I_B
+xm16 fold fold vss vss sg13_lv_nmos w=2u l=4u ng=2
+xm17 cascode fold vss vss sg13_lv_nmos w=2u l=4u ng=2
+xm18 cascode test_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* 37 fF: the dominant pole of the cascode loop
+xc1 cascode vss cap_cmim w=5u l=5u
+
+* Route the ladders
+* 1u x 0.5u gates: the ladders draw about 1 nA through them
+xm19 ltop test_n vout vss sg13_lv_nmos w=1u l=0.5u ng=1
+xm20 ltop test_on vout vaux sg13_lv_pmos w=1u l=0.5u ng=1
+xm21 ltop test_on vpad vss sg13_lv_nmos w=1u l=0.5u ng=1
+xm22 ltop test_n vpad vaux sg13_lv_pmos w=1u l=0.5u ng=1
+
+.ends test_path
