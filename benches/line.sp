@@ -1,41 +1,38 @@
-* Line regulation
+kusolar line regulation testbench
+.include ../cells/kusolar.spice
 
-.include ../cells/error_amp.spice
-.include ../cells/pass_stage.spice
-.include ../cells/fb_divider.spice
-.include ../cells/ov_clamp.spice
-.options num_threads=1 abstol=1e-14
-
-* supplies
-vsupply supply 0 {vdd}
+* VIN held at 1.1 V, then ramped slowly to 1.8 V, through 10 ohm
+vsupply supply 0 pwl(0 0 100u 1.1 8m 1.1 18m 1.8)
 rsupply supply vin 10
-vbattery battery 0 {vbat}
-rbattery battery vaux 10
+cvin vin 0 5n
+vbattery battery 0 pwl(0 0 10u {vbat})
+rbattery battery vbat 10
 
-* reference and bias stand-ins
-vref vref 0 0.475
-ibias vaux nbias 3n
-xbias nbias nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
-
-* regulator
-xamp vin vaux 0 vref vfb nbias irep gate error_amp
-xpass vin gate vout irep pass_stage
-xdivider vout vfb 0 fb_divider
-xclamp vout vfb vref nbias 0 ov_clamp
-
-* output capacitor and load
+* output capacitor and 10 uA load
+* The load fades out below 0.1 V so that it cannot pull a discharged VOUT below ground.
 cout vout nesr 10u
 resr nesr 0 20m
-iload vout 0 10u
+bload vout 0 i = 10u * tanh(max(v(vout), 0) / 0.05)
+cload vload 0 10n
 
+* tester pins idle
+rtest test 0 1k
+rpad vpad 0 1k
+ripad ipad 0 1meg
+
+xdut vin vbat vout vload ready test ipad vpad 0 kusolar
+
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 .control
 save v(vout)
 
-* sweep VIN over the whole supply range at 10 uA
-dc vsupply 1.1 1.8 0.02
-meas dc vout_high max v(vout)
-meas dc vout_low min v(vout)
-let dvout_mv = 1e3 * (vout_high - vout_low)
+* compare VOUT at both ends of the supply range
+tran 50u 20m uic
+meas tran vout_low_vin avg v(vout) from=7.5m to=8m
+meas tran vout_high_vin avg v(vout) from=19.5m to=20m
+meas tran vout_max max v(vout) from=8m to=20m
+meas tran vout_min min v(vout) from=8m to=20m
+let dvout_mv = 1e3 * (vout_max - vout_min)
 echo "dvout_mv = $&dvout_mv"
 .endc
 .end

@@ -56,10 +56,17 @@ let ret_phase = 180 / pi * cph(ret)
 let ret_phase = ret_phase - 360 * floor((ret_phase[0] + 180) / 360)
 meas ac crossover when ret_db = 0 fall=1
 meas ac phase_at_ugf find ret_phase at=crossover
-let pm_deg = 180 + phase_at_ugf
 let ugf_hz = crossover
-echo "pm_deg = $&pm_deg"
 echo "ugf_hz = $&ugf_hz"
+
+* print no margin where the phase has risen above zero, because that is a
+* right-half-plane pole and 180 plus the phase would read as a large margin
+if phase_at_ugf > 0
+  echo "loop: phase above zero at the crossover, no phase margin"
+else
+  let pm_deg = 180 + phase_at_ugf
+  echo "pm_deg = $&pm_deg"
+end
 
 * measure VOUT again at 10 uA
 alter vloadlevel dc = 1e-5

@@ -6,14 +6,15 @@
 * VOUT preset of the second ramp
 .param voutpre=0
 
-* Supplies, vin dead and the cell ramping from zero
-vin in 0 0
+* Supplies, VIN up first and the cell ramping from zero
+vin in 0 {vdd}
 rin in vin 10
 cvin vin 0 5n
 vbat bat 0 dc {vbat} pwl(0 0 10u {vbat})
 rbat bat vbat 10
-* cell voltage for the control lines
+* cell and VIN voltages for the control lines
 ecell cell 0 vol={vbat}
+esupply supplyref 0 vol={vdd}
 
 * Output capacitor, load node and idle tester pins
 cout vout nesr 10u
@@ -36,12 +37,14 @@ xdut vin vbat vout vload ready test ipad vpad 0 kusolar
 + v(xdut.xswitch.gate_out)=0 v(xdut.xswitch.gate_bat)={vbat}
 
 .control
-save v(cell)
+save v(cell) v(supplyref)
 
-* Read the cell voltage from an operating point with the cell still off
+* Read the cell and VIN voltages from an operating point with the cell still off
 op
 let cell_volts = v(cell)
 set cell_text = "$&cell_volts"
+let supply_volts = v(supplyref)
+set supply_text = "$&supply_volts"
 
 * Solve the operating point from the zero-current state
 * A PWL source keeps its time-zero value in an operating point, so hold it at the cell voltage.
@@ -53,8 +56,21 @@ op
 let bias_op = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
 set bias_op_text = "$&bias_op"
 
-* Ramp the cell with vout at zero
-echo "refstart: cell ramp, vout at zero"
+* Solve it again in the dark, with VIN at zero
+echo "refstart: operating point from the zero-current state, VIN at zero"
+reset
+save @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
+alter @vbat[pwl] = [ 0 $cell_text 10u $cell_text ]
+alter vin dc = 0
+op
+let bias_dark = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
+set bias_dark_text = "$&bias_dark"
+
+* Ramp the cell with VIN up and vout at zero
+echo "refstart: cell ramp with VIN up, vout at zero"
+reset
+save v(bat) v(vbat) v(vout) v(vload) v(ready) v(xdut.bias_ok) @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
+alter vin dc = $supply_text
 alter @vbat[pwl] = [ 0 0 10u $cell_text ]
 tran 1u 1.2m uic
 let last = length(time) - 1
@@ -77,14 +93,17 @@ if ready_max < 0.3 & gap_max < 0.1
   let safe_start = 1
 end
 let op_ratio = $bias_op_text / bias_final
+let dark_op_ratio = $bias_dark_text / bias_final
 echo "t90_ms = $&t90_ms"
 echo "safe_start = $&safe_start"
 echo "op_ratio = $&op_ratio"
+echo "dark_op_ratio = $&dark_op_ratio"
 
-* Ramp the cell again with vout preset to 0.4 V
-echo "refstart: cell ramp, vout preset to 0.4 V"
+* Ramp the cell again in the dark with vout preset to 0.4 V
+echo "refstart: cell ramp in the dark, vout preset to 0.4 V"
 alterparam voutpre=0.4
 reset
+alter vin dc = 0
 alter @vbat[pwl] = [ 0 0 10u $cell_text ]
 tran 1u 1.2m uic
 let last = length(time) - 1

@@ -1,46 +1,34 @@
-* Regulation at 10 uA
+kusolar regulation testbench
+.include ../cells/kusolar.spice
 
-.include ../cells/error_amp.spice
-.include ../cells/pass_stage.spice
-.include ../cells/fb_divider.spice
-.include ../cells/ov_clamp.spice
-.options num_threads=1 abstol=1e-14
-
-.param vdd=1.2 vbat=1.0
-
-* supplies, scaled together by vscale for a stepped power-up in DC
-vscale scale 0 1
-bsupply supply 0 v = {vdd} * v(scale)
+* supplies through their source resistance, ramped from rest
+vsupply supply 0 pwl(0 0 100u {vdd})
 rsupply supply vin 10
-bbattery battery 0 v = {vbat} * v(scale)
-rbattery battery vaux 10
+cvin vin 0 5n
+vbattery battery 0 pwl(0 0 10u {vbat})
+rbattery battery vbat 10
 
-* reference and bias stand-ins
-vref vref 0 0.475
-ibias vaux nbias 3n
-xbias nbias nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
-
-* regulator
-xamp vin vaux 0 vref vfb nbias irep gate error_amp
-xpass vin gate vout irep pass_stage
-xdivider vout vfb 0 fb_divider
-xclamp vout vfb vref nbias 0 ov_clamp
-
-* output capacitor and load
+* output capacitor and 10 uA load
+* The load fades out below 0.1 V so that it cannot pull a discharged VOUT below ground.
 cout vout nesr 10u
 resr nesr 0 20m
-* load fades out below 0.1 V so that no operating point has VOUT below ground
-* loadlevel holds the load current in volts so that the DC sweep can step it
-vloadlevel loadlevel 0 0
-bload vout 0 i = v(loadlevel) * tanh(max(v(vout), 0) / 0.05)
+bload vout 0 i = 10u * tanh(max(v(vout), 0) / 0.05)
+cload vload 0 10n
 
+* tester pins idle
+rtest test 0 1k
+rpad vpad 0 1k
+ripad ipad 0 1meg
+
+xdut vin vbat vout vload ready test ipad vpad 0 kusolar
+
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 .control
 save v(vout)
 
-* power up in DC steps at zero load, then step the load up to 10 uA at full supply
-* each point starts from the last, which Newton follows where a cold start fails
-dc vloadlevel 0 1e-5 5e-7 vscale 0.05 1 0.05
-let vout_v = v(vout)[length(v(vout)) - 1]
-echo "vout_v = $&vout_v"
+* power up, settle for 8 ms and hold 5 ms at 10 uA
+tran 50u 13m uic
+meas tran vout_v avg v(vout) from=8m to=13m
+meas tran vout_drift_v pp v(vout) from=8m to=13m
 .endc
 .end

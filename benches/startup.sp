@@ -1,44 +1,37 @@
-* Start-up from VIN at zero
+kusolar start-up testbench
+.include ../cells/kusolar.spice
 
-.include ../cells/error_amp.spice
-.include ../cells/pass_stage.spice
-.include ../cells/fb_divider.spice
-.include ../cells/ov_clamp.spice
-.options num_threads=1 method=gear reltol=1e-4 abstol=1e-14
+* backup cell fitted first, so that the reference is running
+vbattery battery 0 pwl(0 0 10u {vbat})
+rbattery battery vbat 10
 
-* supplies, VIN ramps in 10 us
-vsupply supply 0 pwl(0 0 10u {vdd})
+* VIN ramps from zero in 10 us through 10 ohm, 1 ms later
+vsupply supply 0 pwl(0 0 1m 0 1.01m {vdd})
 rsupply supply vin 10
-vbattery battery 0 {vbat}
-rbattery battery vaux 10
-
-* reference and bias stand-ins
-vref vref 0 0.475
-ibias vaux nbias 3n
-xbias nbias nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
-
-* regulator
-xamp vin vaux 0 vref vfb nbias irep gate error_amp
-xpass vin gate vout irep pass_stage
-xdivider vout vfb 0 fb_divider
-xclamp vout vfb vref nbias 0 ov_clamp
+cvin vin 0 5n
 
 * output capacitor, load off
 cout vout nesr 10u
 resr nesr 0 20m
+cload vload 0 10n
 
+* tester pins idle
+rtest test 0 1k
+rpad vpad 0 1k
+ripad ipad 0 1meg
+
+xdut vin vbat vout vload ready test ipad vpad 0 kusolar
+
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 .control
 save v(vout)
-tran 20u 12m
 
-* time to 90 percent of the final value
-meas tran vout_final avg v(vout) from=11m to=12m
+* time VOUT to 90 percent of its final value from the VIN ramp
+tran 20u 13m uic
+meas tran vout_final avg v(vout) from=12m to=13m
 let vout_90 = 0.9 * vout_final
 meas tran t90 when v(vout)=vout_90 rise=1
-let finish = time[length(time) - 1]
-if finish ge 11.999e-3
-  let t90_ms = 1e3 * t90
-  echo "t90_ms = $&t90_ms"
-end
+let t90_ms = 1e3 * (t90 - 1m)
+echo "t90_ms = $&t90_ms"
 .endc
 .end

@@ -1,11 +1,12 @@
 * Test-pad current bench
 
 .include ../cells/kusolar.spice
-.options num_threads=1 method=gear reltol=1e-4
+.options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 
 * Supplies
 vin in 0 {vdd}
 rin in vin 10
+cvin vin 0 5n
 vbat bat 0 {vbat}
 rbat bat vbat 10
 

@@ -20,8 +20,8 @@ xfixbot fixlow nbias vss vss sg13_lv_nmos w=1u l=4u ng=1
 xfixcasc pbias_in vaux fixmid vss sg13_hv_nmos w=1u l=1u ng=1
 
 * replica share into VIN, 3 I_rep
-xrepcopy repmid nrep vss vss sg13_lv_nmos w=3u l=4u ng=3
-xrepcasc pbias_in vaux repmid vss sg13_hv_nmos w=3u l=1u ng=3
+xrepcopy repmid nrep vss vss sg13_lv_nmos w=1u l=4u ng=1
+xrepcasc pbias_in vaux repmid vss sg13_hv_nmos w=1u l=1u ng=1
 
 * VIN-side diode, tail source and cascode bias source
 * 2u x 1u unit: subthreshold at the fixed part, saturated at 1 uA with 0.2 V of headroom

@@ -1,6 +1,147 @@
 Design notes
 ============
 
-Each entry is a failure met while designing kusolar, with its cause and its fix. Figures name the
-run that gave them.
+Each entry is a failure met while the first cut of kusolar was designed, with its cause and its
+fix. Unless an entry names another run, its figures come from ``signoff sim signoff/kusolar.toml
+BENCH --corner tt`` on the schematic, or from a hand run of the named block deck at tt.
 
+Reference and test path
+-----------------------
+
+VREF detector stalled
+   The first VREF-valid detector drove bias_ok from an NMOS whose source sat on the detector
+   resistor, so its own current fed back through that resistor and the switch-over stalled
+   halfway. A PMOS now pulls the detector node up against a separate I_B/4 sink.
+
+Inverter leaked 11 nA
+   The detector's sense node only falls to about 0.13 V, and a long LV NMOS inverter gate at
+   that level leaked 11 nA. The pull-up against a sink above also removed this path.
+
+Start-up kick leaked into nbias
+   A capacitor-only kick through a 1u x 1u NMOS leaked 0.87 nA into nbias at ff and 70 C. The
+   core loop amplifies that leakage, and VREF rose by 18 percent. The kick device is now a
+   0.15u x 10u PMOS controlled by a DC start-up node.
+
+Zero-current state survived in the whole macro
+   With the capacitor kick alone, an operating point of the whole macro landed at 32 pA of bias.
+   A DC start-up (xm5 feeds nbias until a pbias copy lifts its gate) replaced it. The whole
+   macro still has a second operating point at 0.65 of the working bias (row
+   reference_zero_state, listed in signoff/pending).
+
+Start-up kick too strong
+   A 117 nA kick stopped the whole-macro ramp in ngspice. A 54 fF timing capacitor limits the
+   peak to 28 nA and keeps the reference's t90 near 10 us.
+
+Slow bias_ok edge
+   A slow bias_ok edge left the selector's driven pair half on from both supplies. Two
+   inverters now buffer it, and 150 fF on bias_ok limits its slew so that the hysteresis loop
+   does not close in nanoseconds, where ngspice stopped.
+
+Test-pad copy not accurate enough
+   At L = 4 um the LV NMOS current rises 40 percent from a VDS of 0.1 V to 0.6 V, and at ff and
+   70 C nbias is only 49 mV, so a plain cascode could not hold the copy within 2 percent. A
+   regulated cascode now forces the copy's drain equal to nbias.
+
+Switch on the copy's gate injected current
+   An NMOS switch on the 100-finger copy's gate injected 2 nA into nbias at ff and 70 C. The
+   gate is now tied to nbias and the path is cut at the pad.
+
+Regulator
+---------
+
+Mirror offset turned the loop positive
+   An LV NMOS mirror under the diode-loaded output had a 26 percent offset from DIBL, which
+   turned the loop into positive feedback at 1 uA. An HV NMOS mirror fixed it.
+
+Five-transistor amplifier could not start
+   With VOUT at 0 V the tail node followed VFB down and the output could not rise. The folded
+   cascode, with its output branch fed from VIN, starts from any VFB.
+
+Replica feedback destabilised heavy loads
+   Replica feedback through the tail left the bias loop near neutral, and the phase margin fell
+   to -49 and -69 degrees at 100 and 500 uA. A bleed of I_rep/8 on the output fixed it, and
+   eight pull-down copies brought the load error at ss, 0 C and 500 uA from -2.5 to -1.4
+   percent.
+
+Operating points with VOUT below ground
+   With the replica's common gate at VFB and an ideal load, operating points were found with VOUT
+   below ground. The common gate moved to VREF, and the testbench loads fade out below 0.1 V.
+
+Start-up inrush
+   Start-up is regenerative through the replica, and the inrush reached 20 mA. The pull-down is
+   now capped at 1.5 uA (a 500-unit sink), which caps the inrush near 3 mA.
+
+Gate top gap at ff and 70 C
+   At zero load the pass gate sits 69 mV below VIN at ff_hot, because the loop is still
+   regulating: the pass device leaks 10.5 nA with its gate at VIN, less than the divider draws.
+   A constant pull-up reached 17 mV but broke operating-point convergence and was taken out.
+   The row buffer_top_gap stays open.
+
+Dim-light charging
+   In dropout the replica's drain sits 10 to 20 mV below VIN, so the replica reads 30 to 50
+   percent of the gate diode's current and the amplifier's bias grows until the macro draws
+   about 85 nA against the 55 nA available at 0.9 V. Three attempts did not close it: a
+   replica-scaled pull-down limit, a dead zone that takes I_B off the replica current, and more
+   pull-down copies. A fourth, which biases the common gate from a matched diode below VAUX,
+   charged at every preset at tt and ss, 0 C but stopped the loop testbench's operating point
+   from converging at ss, 0 C, so it was not adopted. The row dim_light_charging stays open.
+
+Monitor and switches
+--------------------
+
+Comparator output stalled
+   The first comparator (PMOS pair, NMOS mirror) stalled at 0.44 to 0.57 V. A long LV NMOS runs
+   at only 30 to 100 mV of VGS at a nanoampere, so the mirror was never saturated. The
+   comparator now has an NMOS pair, a PMOS mirror and a PMOS gain stage with an I_B/2 sink.
+
+Selector comparator without headroom
+   An NMOS differential pair with its inputs at the supply rails had about 7 mV of headroom and
+   let VAUX sag by 0.4 V. It is now a common-gate PMOS pair, each supply the source of one PMOS,
+   with about 25 mV of hysteresis.
+
+VAUX sag at the selector handover
+   With break-before-make gating, both driven devices were briefly off and VAUX fell by 107 mV.
+   Each gate is now released only once the other device is on, and the sag is 16 mV.
+
+Switch drivers dipped VAUX
+   Fast pull-ups took the switch gate charge from VAUX and dipped it by about 70 mV. The
+   pull-ups are weak, VAUX holds 9.7 pF, and the gate-sense inverters trip near 0.56 V.
+
+Connect threshold moved at ss and 0 C
+   Gate-drain tunnelling in a 5u x 4u comparator input lifted the connect tap by 50 mV while the
+   ladder carried only tens of picoamperes, and the shunt capacitors held that offset into the
+   start-up. Input devices of 1u x 20u (same area) cut the offset to 12 mV.
+
+Logic leakage at ff and 70 C
+   A long LV NMOS leaks about ten times more than a minimum-length one. The logic now uses
+   minimum-length NMOS and long PMOS, which took the latch from 22 nA to 1.9 nA.
+
+READY pulsed at power-up
+   Every switch gate starts at ground when the cell is fitted, so the gate sense reported the
+   VOUT path on and READY followed VAUX to 0.48 V (refstart, safe_start = 0). READY is now also
+   gated by bias_ok, and the same run gives 0.12 V at most.
+
+VOUT switch collapsed near the release level
+   With the wells of the T-switch on VAUX, the switch's gate drive near the release level is only
+   VOUT and its threshold is raised by body effect. In the system testbench VLOAD fell to 28 mV
+   while VOUT was still 0.57 V, so the sensor lost its supply before the release. Each half now
+   has its well on its outer terminal, and each half is 240 um wide. VLOAD then stays 60 mV
+   under VOUT at the release, against 30 mV at 0.95 V.
+
+Whole macro
+-----------
+
+Solver stopped at every fast edge
+   Whole-macro transients stopped with 'timestep too small' at the connect and release edges and
+   during the start-up inrush, at any gmin. Testbenches of the whole macro set
+   ``reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1`` with method=gear, which carried the system
+   testbench through all 120 ms. The pass stage holds a 21 pF MIM capacitor from VIN to VOUT,
+   and the testbenches put 5 nF on VIN for the cell or board capacitance, because a bare VIN node
+   behind 10 ohm stalled the solver during the inrush.
+
+Operating points of the whole macro
+   The operating point of the whole macro fails to converge with VIN up, so the whole-macro
+   testbenches start from rest with ``uic`` and ramp the supplies, as a real power-up does.
+   In refstart, a PWL source kept its time-zero value of 0 V in the operating point, so the
+   zero-current operating point was first solved with the cell off (op_ratio 0.18). The source
+   is now held at the cell voltage for that operating point.
