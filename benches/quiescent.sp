@@ -35,13 +35,20 @@ meas tran vin_current avg i(vsupply) from=10m to=30m
 meas tran vstart find v(vout) at=10m
 meas tran vend find v(vout) at=30m
 
-let power_nw = 1e9 * power
-let current_na = 1e9 * current
-let vin_na = -1e9 * vin_current
-let cout_charge_na = 1e9 * 10u * (vend - vstart) / 20m
+* take out the charge that VIN still stores on the external capacitor
+* At zero load the loop closes its last millivolts slowly, and the charging current would
+* otherwise count as the macro's own.
+meas tran vin_volts avg v(supply) from=10m to=30m
+let cout_charge = 10u * (vend - vstart) / 20m
+let power_nw = 1e9 * (power - vin_volts * cout_charge)
+let current_na = 1e9 * (current - cout_charge)
+let vin_na = -1e9 * vin_current - 1e9 * cout_charge
+let supply_power_nw = 1e9 * power
+let cout_charge_na = 1e9 * cout_charge
 echo "power_nw = $&power_nw"
 echo "current_na = $&current_na"
 echo "vin_na = $&vin_na"
+echo "supply_power_nw = $&supply_power_nw"
 echo "cout_charge_na = $&cout_charge_na"
 .endc
 .end

@@ -83,8 +83,12 @@ end
 meas tran bias_final avg @n.xdut.xref.xm1.nsg13_lv_nmos[ids] from=1.1m to=1.2m
 let bias_90 = 0.9*bias_final
 meas tran t90 when @n.xdut.xref.xm1.nsg13_lv_nmos[ids]=$&bias_90 rise=1
-meas tran ready_max max v(ready) from=0 to=1.2m
-let load_gap = abs(v(vload) - v(vbat))
+* judge READY and VLOAD only while VOUT is below the connect level, since with VIN up
+* the regulator may charge VOUT through it within the run at the fast corner
+let below_connect = v(vout) lt 0.7
+let ready_below = v(ready) * below_connect
+meas tran ready_max max ready_below from=0 to=1.2m
+let load_gap = abs(v(vload) - v(vbat)) * below_connect
 meas tran gap_max max load_gap from=20u to=1.2m
 meas tran ok_time when v(xdut.bias_ok)=0.5 rise=1
 let t90_ms = t90*1e3

@@ -19,7 +19,9 @@ xfixbot fixlow nbias vss vss sg13_lv_nmos w=1u l=4u ng=1
 * HV cascode, gate at vaux: the drain reaches VIN
 xfixcasc pbias_in vaux fixmid vss sg13_hv_nmos w=1u l=1u ng=1
 
-* replica share into VIN, 3 I_rep
+* replica share into VIN, one I_rep
+* A share of 3 I_rep made the bias loop through the tail regenerative in weak and moderate
+* inversion, and the regulator limit-cycled from 20 uA up at 1.2 V and above.
 xrepcopy repmid nrep vss vss sg13_lv_nmos w=1u l=4u ng=1
 xrepcasc pbias_in vaux repmid vss sg13_hv_nmos w=1u l=1u ng=1
 
@@ -35,7 +37,7 @@ xcascdiode casc casc cascmid vss sg13_hv_nmos w=2u l=1u ng=1
 xcasclow cascmid cascmid vss vss sg13_lv_nmos w=2u l=4u ng=2
 
 * input pair, own well on the tail
-* 8u x 2u: moderate inversion at 750 nA keeps the tail node under 0.9 V
+* 8u x 2u: moderate inversion at the 500 nA tail of full load keeps the tail node under 0.9 V
 xinref fold1 vref tail tail sg13_lv_pmos w=8u l=2u ng=4
 xinfb fold2 vfb tail tail sg13_lv_pmos w=8u l=2u ng=4
 

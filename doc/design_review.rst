@@ -24,7 +24,9 @@ First review
        VIN 1.1 V) to within 10 mV of VIN (no load at ff, 70 C, VIN 1.8 V), because its own
        \|VGS\| shifts by 0.3 V between the two ends.
      - high
-     - Class-AB buffer with a separate pull-down follower and an HV PMOS pull-up from VIN.
+     - Planned as a class-AB buffer. Built as a current-mode driver instead (see C2): the pass
+       gate is an HV PMOS diode of W/2000 from VIN, pulled down by copies of the amplifier's
+       output diode, so no follower's VGS limits the range.
      - buffer_range testbench (row buffer_top_gap); loop testbench at all four loads (row
        loop_in_regulation).
    * - R2
@@ -82,7 +84,9 @@ First review
      - medium
      - HV devices on every node that can reach VIN, HV cascodes on LV drains into the VIN
        domain.
-     - stress testbench at ff_hot (rows lv_gate_stress and lv_drain_stress).
+     - stress testbench at ff_hot over the regulator's LV devices (rows lv_gate_stress,
+       lv_gate_drain_stress and lv_drain_stress). Every other LV device sits on VAUX, which
+       never exceeds 1.1 V.
    * - R10
      - About 100 runs of 2 minutes each, with 0.4 s power-up waits, do not fit a 30 minute
        CI run.
@@ -94,8 +98,8 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan and were each checked by the shortest simulation
-that shows them.
+These cases were found by reading the plan. Each held for the plan as written and was designed
+out before the first cut was simulated; the row named last checks the fix.
 
 .. list-table::
    :header-rows: 1
@@ -111,13 +115,14 @@ that shows them.
        saturates at the amplifier's gate floor and draws 100 to 250 nA, so the amplifier
        alone takes more than the harvest and VOUT stalls near 0.8 V.
      - high
-     - The replica's drain is held at VOUT, so it tracks the pass device in dropout.
-     - dimlight testbench at VOUT preset to 0.5, 0.75 and 0.9 V (row dim_light_charging).
+     - The replica's drain is held near VOUT by a common-gate device at VREF. In dropout it
+       still sits 10 to 20 mV below VIN, so the fix is incomplete.
+     - dimlight testbench at VOUT preset to 0.5, 0.75 and 0.9 V (row dim_light_charging, open).
    * - S2
      - A PMOS follower adds its own \|VGS\| to the folded cascode's 0.2 V floor, so the pass
        gate stops near 0.4 V at ss, 0 C, VIN 1.1 V and 500 uA and VOUT sags.
      - high
-     - The pull-down follower shifts down instead of up.
+     - No follower at all: the current-mode driver of C2 pulls the gate down directly.
      - loop testbench prints the load error at each load (row loop_in_regulation).
    * - S3
      - A ladder time constant of 2 ms delays the release by about 17 percent during a 500 uA
@@ -139,3 +144,66 @@ that shows them.
      - bias_ok rises only once VREF is valid, so the latch stays reset until the release
        comparator can be trusted.
      - refstart testbench with VOUT preset to 0.4 V (row preset_safe).
+
+Changes during the first cut
+----------------------------
+
+The first cut departs from the plan in six places. The changes were reviewed as the plan was,
+with only the requirements and a description of the changes at hand, and the concrete cases
+were simulated on the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - Comparators with an NMOS input pair and a PMOS mirror replace the PMOS pair, because a
+       long LV NMOS mirror stayed unsaturated at a nanoampere. No case failed: the thresholds
+       read 0.800 and 0.600 of 2 VREF at tt, ss at 0 C and ff at 70 C, and the tail sink keeps
+       0.29 V of headroom at ss, 0 C and VAUX 0.95 V.
+     - none
+     - None needed.
+     - monitor testbench (rows connect_ratio, release_ratio) with mismatch samples.
+   * - C2
+     - The current-mode gate driver limit-cycled at tt, VIN 1.2 V and 100 uA: VOUT swung 5 mV
+       and the gate 351 mV at 1.7 kHz, and likewise from 20 uA up at 1.3 to 1.8 V at every
+       corner. The replica's share of the tail current closed a bias loop of gain near one in
+       weak and moderate inversion. Its loop gain also has a right-half-plane pole, which a
+       phase margin read as 180 degrees plus the phase reports as more than 180 degrees.
+     - high
+     - The replica's share into the tail is cut from 3 to 1 I_rep. The loop testbench prints
+       no phase margin where the phase rises above zero at the crossover.
+     - settle testbench at 20, 100 and 500 uA and VIN 1.3 and 1.8 V at every corner (row
+       settling); loop testbench (row phase_margin).
+   * - C3
+     - A 21 pF MIM capacitor from VIN to VOUT couples 2.7 uV into VOUT on the 10 us VIN ramp.
+       No case failed.
+     - none
+     - None needed.
+     - startup testbench.
+   * - C4
+     - The bias_ok detector's sense gate draws 92 pA from VREF at tt and 318 pA at ff and 70 C,
+       which lowers VREF by 9.7 and 23 mV and VOUT by about 19 and 46 mV. No row fails, but the
+       term is unmatched and grows tenfold from ss at 0 C to ff at 70 C.
+     - low
+     - Feed the detector from its own copy of the VREF branch. Not built yet.
+     - vref testbench (row vref_range); listed in signoff/pending.
+   * - C5
+     - The selector's hysteresis measures 9 to 17 mV, against the 20 mV planned. Both driven
+       devices are on together for 80 ns at a handover, never neither, and VAUX stays above
+       0.99 V. No case failed.
+     - low
+     - None needed for the first cut.
+     - system testbench (rows function_typical, function).
+   * - C6
+     - The test-pad copy's gate is tied to nbias and a regulated cascode holds its drain at
+       nbias. No case failed: the pad current is within 1.2 percent of 100 I_B at five corner
+       crossings, and the pad leaks 14 pA at most with TEST low.
+     - none
+     - None needed.
+     - testpad testbench (row testpad_current).
