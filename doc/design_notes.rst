@@ -86,6 +86,25 @@ Dim-light charging
    charged at every preset at tt and ss, 0 C but stopped the loop testbench's operating point
    from converging at ss, 0 C, so it was not adopted. The row dim_light_charging stays open.
 
+Limit cycle of the replica bias loop
+   The review of the first cut found that the regulator limit-cycled at tt, VIN 1.2 V and
+   100 uA (VOUT 5 mV and the gate 351 mV peak to peak at 1.7 kHz), and from 20 uA up at 1.3 to
+   1.8 V at every corner. The replica's share of 3 I_rep into the tail closed a bias loop of
+   gain near one in weak and moderate inversion, and the loop testbench had read the resulting
+   right-half-plane pole as a margin of more than 180 degrees. The share is now 1 I_rep. The
+   settle testbench then reads under 0.11 mV peak to peak in all 18 cases of the row settling,
+   and the loop testbench no longer prints a margin where the phase rises above zero. The cost
+   is gain at full load: the load error at 500 uA is -3.6 percent at ss, 0 C (row
+   loop_in_regulation, open).
+
+Slow start at VIN 1.1 V
+   With the smaller replica share the regulator starts slowly at ss, 0 C and VIN 1.1 V. The
+   pull-down of the pass gate is limited by the tail current, which grows only with the replica
+   current, and near dropout the replica leaves saturation with the pass device. Two of ten
+   samples of vout_10ua were still at 0.51 and 0.57 V 8 ms after power-up, and two monitor
+   samples never reached the connect level. At 1.3 V the start-up takes under 3 ms at every
+   corner. Not fixed yet.
+
 Monitor and switches
 --------------------
 
@@ -145,3 +164,11 @@ Operating points of the whole macro
    In refstart, a PWL source kept its time-zero value of 0 V in the operating point, so the
    zero-current operating point was first solved with the cell off (op_ratio 0.18). The source
    is now held at the cell voltage for that operating point.
+
+Run time
+--------
+
+In the ``.ci/run`` of commit 0ad8c2b on this machine's 8 cores, the spec check of ``signoff run``
+took 479 s and the whole of ``.ci/run`` about 12 minutes. The monitor testbench makes 33 of the
+140 runs (ten mismatch samples at each corner), regulation 30 and settle 18. The CPU time of each
+run was not recorded.

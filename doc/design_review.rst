@@ -93,7 +93,7 @@ First review
      - medium
      - A window and CPU budget for each testbench, .ic starts, the monitor's release driven
        by a 500 uA load.
-     - The run time of ``signoff run`` in CI, bench by bench, in doc/design_notes.rst.
+     - The run time of ``signoff run`` in CI, recorded in doc/design_notes.rst (Run time).
 
 Second review
 -------------

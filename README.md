@@ -25,7 +25,39 @@ production tester can read the bias and the thresholds.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `.ci/run` (which calls `signoff run
+signoff/kusolar.toml`) on a clean clone of commit 0ad8c2b, on the schematic with junction areas
+from the PDK's models and no extracted layout. tt is 1.2 V and 27 C, ss_cold 1.1 V and 0 C,
+ff_hot 1.8 V and 70 C, with the backup cell at 1.0 V. Rows marked open are in signoff/pending.
+
+| Row | Limit | tt | Worst of three corners | State |
+|---|---|---|---|---|
+| Quiescent power, load off | at most 160 nW | 84.3 nW | (tt only) | met |
+| VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.858 to 1.023 V | 0.514 V (ss_cold) | open |
+| Droop, 1 uA to 500 uA in 1 us, VIN 1.3 V | at most 50 mV | 13.7 mV | 18.4 mV (ff_hot) | met |
+| Phase margin, 1 uA to 500 uA | at least 45 deg | 87.1 deg | 86.8 deg (ss_cold) | met |
+| Start-up to 90 percent, VIN 1.3 V | at most 10 ms | 2.84 ms | 2.84 ms (tt) | met |
+| Connect threshold over regulated VOUT, with mismatch | 0.736 to 0.864 | 0.793 to 0.836 | 0.905 (ss_cold) | open |
+| Release threshold over regulated VOUT, with mismatch | 0.552 to 0.648 | 0.587 to 0.617 | 0.678 (ss_cold) | open |
+| Test-pad current against 100 I_B | within 5 percent | -0.36 percent | 1.34 percent (ff_hot) | met |
+| System function, steps done | 4 of 4 | 4 | 4 at every corner | met |
+| Reference start-up to 90 percent | at most 1 ms | 0.010 ms | 0.095 ms (ff_hot) | met |
+| Zero-current operating point over settled bias | 0.9 to 1.1 | 0.947 | 7.45 (ss_cold) | open |
+| Threshold ratios from pad readings | at most 1 percent | 0.46 percent | 0.46 percent (tt) | met |
+| Model against transistors | at most 10 mV | | | open, no model yet |
+| Quiescent current at ff_hot (stretch) | at most 300 nA | | 195 nA | met |
+| Line regulation, VIN 1.1 to 1.8 V (stretch) | at most 30 mV | 4.5 mV | 203 mV (ss_cold) | missed |
+
+The project's own rows from the design reviews (doc/design_review.rst) are in
+signoff/kusolar.toml, and `make test` prints their figures with the rows above. At ss_cold the
+regulator needs more than 8 ms at VIN 1.1 V to leave its slow start, which causes every ss_cold
+miss above.
+
+![System testbench at tt](doc/system_tt.png)
+
+The plot was drawn by `make` on commit 0ad8c2b. It shows the system testbench at tt: the cells
+in bright light, the sensor load raised from 10 uA to 500 uA, darkness at 70 nA of light, and
+bright light again.
 
 ## Pins
 
