@@ -10,12 +10,12 @@ bias a hundredfold onto a pad and routes a second pad into both comparators, so 
 production tester can read the bias and the thresholds.
 
 ```
- VIN ──┬── error_amp ──► class-AB buffer ──► pass_stage (HV PMOS + replica) ──┬── VOUT ── 10 uF
-       │    ▲    ▲   ▲                              │                         │
-       │    │    │   └── adaptive bias (I_load/2000)◄┘        ov_clamp ◄─ VFB ─┤
-       │    │    └── VFB ◄── fb_divider (rhigh, MIM) ◄────────────────────────┤
-       │   VREF ◄── vref_gen ◄── ptat_ref ──► nbias, pbias, bias_ok           │
-       │                            ▲                                          │
+ VIN ──┬── error_amp ──► gate driver ──► pass_stage (HV PMOS + replica) ──┬── VOUT ── 10 uF
+       │    ▲    ▲   ▲                        │                           │
+       │    │    │   └── I_load/2000 ◄────────┘         ov_clamp ◄── VFB ─┤
+       │    │    └── VFB ◄── fb_divider (rhigh, MIM) ◄────────────────────┤
+       │   VREF ◄── vref_gen ◄── ptat_ref ──► nbias, pbias, bias_ok       │
+       │                            ▲                                     │
  VBAT ─┴─► supply_select ──► VAUX ──┴──► comparator x2 ◄── threshold_ladder ◄── VOUT or VPAD
                                               ▼
                                           sr_latch ──► load_switch ──► VLOAD
