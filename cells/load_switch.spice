@@ -11,7 +11,8 @@ xbat vload gate_bat vbat vaux sg13_lv_pmos w=40u l=0.13u ng=8
 * Each half has its well on its outer terminal, which is the highest node of
 * that half whenever it is off, so neither sees body effect while on. With the
 * wells on vaux the path collapsed near the release level, where the gate
-* drive is only VOUT. 240u each: about 30 mV at 500 uA with VOUT at 0.6 V.
+* drive is only VOUT. 240u each: 12 mV at 500 uA with VOUT at 0.93 V, rising to
+* 60 mV at the release level (system testbench at tt).
 xout1 middle gate_out vout vout sg13_lv_pmos w=240u l=0.13u ng=48
 xout2 vload gate_out middle vload sg13_lv_pmos w=240u l=0.13u ng=48
 

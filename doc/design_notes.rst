@@ -145,10 +145,20 @@ VOUT switch collapsed near the release level
    VOUT and its threshold is raised by body effect. In the system testbench VLOAD fell to 28 mV
    while VOUT was still 0.57 V, so the sensor lost its supply before the release. Each half now
    has its well on its outer terminal, and each half is 240 um wide. VLOAD then stays 60 mV
-   under VOUT at the release, against 30 mV at 0.95 V.
+   under VOUT at the release and 12 mV under it at 0.93 V, both at 500 uA (system testbench
+   at tt, commit 5bd5cd5). The drop near the release level is still twice the 30 mV planned
+   for 0.95 V, and the sensor sees 0.51 V just before the handover.
 
 Whole macro
 -----------
+
+Handover dip counted the switch drop
+   The system testbench first measured the handover dip as VLOAD below the lower of VOUT and
+   VBAT, which at the release counted the 60 mV static drop of the VOUT switch (61.7 mV against
+   the 50 mV of row handover_dip). The row is about the break-before-make gap, so the dip is now
+   VLOAD's fall below both its level 50 us before and 50 us after the handover (5.6 mV at tt).
+   The static drop is still checked as VOUT against VLOAD within 30 mV at 500 uA and 0.93 V,
+   and its growth near the release level is written up under the VOUT switch above.
 
 Solver stopped at every fast edge
    Whole-macro transients stopped with 'timestep too small' at the connect and release edges and
