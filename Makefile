@@ -4,23 +4,35 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SYSTEM_RUN := build/signoff/kusolar.sim.system/spec/system/tt
+DEPS := build/python-deps.stamp
 
-.PHONY: all system test unit signoff clean
+# Keep matplotlib's cache out of HOME, which may be empty
+export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
+
+.PHONY: all system test unit signoff deps clean
 
 all: system
 
+# Install the Python packages that the scripts import
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
 # Run the system testbench at tt and plot it
-system:
+system: $(DEPS)
 	$(SIGNOFF) sim signoff/kusolar.toml system --corner tt
 	$(PYTHON) benches/plot_system.py $(SYSTEM_RUN)/system.txt doc/system_tt.png
 
 test: unit signoff
 
-unit:
+unit: $(DEPS)
 	$(PYTHON) -m pytest -v tests
 
 # Judge every configuration, then show what is still open
-signoff:
+signoff: $(DEPS)
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

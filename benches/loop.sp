@@ -1,78 +1,190 @@
 * Regulator loop gain, broken at VFB
 
+.include ../cells/ptat_ref.spice
+.include ../cells/vref_gen.spice
+.include ../cells/supply_select.spice
 .include ../cells/error_amp.spice
 .include ../cells/pass_stage.spice
 .include ../cells/fb_divider.spice
 .include ../cells/ov_clamp.spice
-.options num_threads=1 abstol=1e-14
+.options num_threads=1 gmin=1e-15 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 
 .param vdd=1.2 vbat=1.0 iload=1e-5
 
-* supplies
-vsupply supply 0 {vdd}
+* Feed VIN and the backup cell
+* vscale drives the DC sweeps. VIN rises over its first half and the load moves over its
+* second. The transient holds VIN off and ramps the cell.
+vscale scale 0 dc 1 pwl(0 0 1 0)
+bsupply supply 0 v = {vdd} * min(2 * v(scale), 1)
 rsupply supply vin 10
-vbattery battery 0 {vbat}
-rbattery battery vaux 10
+vbattery battery 0 dc {vbat} pwl(0 0 10u {vbat})
+rbattery battery vbat 10
 
-* reference and bias stand-ins
-vref vref 0 0.475
-ibias vaux nbias 3n
-xbias nbias nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
+* Bias the regulator from the macro's own reference
+* The monitor, latch, load switch and test path are left out.
+xref vaux 0 vref nbias pbias bias_ok ptat_ref
+xvref vaux 0 pbias vref vref_gen
+xselect vout vbat vaux 0 pbias nbias bias_ok supply_select
 
-* regulator
+* Build the regulator
 xamp vin vaux 0 vref vfbamp nbias irep gate error_amp
 xpass vin gate vout irep pass_stage
 xdivider vout vfb 0 fb_divider
 xclamp vout vfb vref nbias 0 ov_clamp
 
-* loop break, series injection at VFB
-* a large-inductor break cannot settle in the transient operating point that the slow corner needs,
-* and the amplifier input is a bare gate, so the series source reads the same return ratio
+* Break the loop at VFB
+* The amplifier input is a bare gate, so a series source reads the return ratio.
 vinject vfbamp vfb dc 0 ac 1
 
-* output capacitor and load
-cout vout nesr 10u
+* Load the output
+* vcharge reads the current still charging the capacitor, which a true DC operating point
+* holds at zero.
+cout vout ncharge 10u
+vcharge ncharge nesr 0
 resr nesr 0 20m
-* load fades out below 0.1 V so that no operating point has VOUT below ground
-* loadlevel holds the load current in volts so that control lines can alter it
+
+* Hand the load over from 1 uA to the bench load
+* The load holds 1 uA while VIN rises, because at zero load the pass leakage at ff and 70 C
+* lifts VOUT past the selector's threshold. It then blends quadratically into loadlevel, so
+* that it never steps up from zero, where a few tenths of a microampere move the gate by
+* 0.2 V. It fades out below 0.1 V so that no operating point has VOUT below ground.
+.func share(x) {max(2 * x - 1, 0)}
 vloadlevel loadlevel 0 {iload}
-bload vout 0 i = v(loadlevel) * tanh(max(v(vout), 0) / 0.05)
+bload vout 0 i = (1e-6 * (1 - share(v(scale))) * (1 - share(v(scale))) +
++ v(loadlevel) * share(v(scale)) * share(v(scale))) * tanh(max(v(vout), 0) / 0.05)
 
 .control
-* settle by a 20 ms transient when Newton alone fails
-optran 1 1 1 10u 20m 0
+optran 1 1 1 0 0 0
+let points = 1001
 
-save v(vout) v(vfb) v(vfbamp)
+if $?swept
 
-* measure the return ratio at the row load
-op
-let vout_load = v(vout)
-set vout_load = $&vout_load
-ac dec 20 1e-4 10meg
-let ret = -v(vfb) / v(vfbamp)
-let ret_db = db(ret)
-let ret_phase = 180 / pi * cph(ret)
-* fold the low-frequency phase into -180 to 180 degrees
-let ret_phase = ret_phase - 360 * floor((ret_phase[0] + 180) / 360)
-meas ac crossover when ret_db = 0 fall=1
-meas ac phase_at_ugf find ret_phase at=crossover
-let ugf_hz = crossover
-echo "ugf_hz = $&ugf_hz"
+  * Solve the operating point at the row load from the last sweep point
+  * A failed operating point ends ngspice here, so no figure follows it.
+  echo "loop: operating point at the row load"
+  save v(vout) v(vfb) v(vfbamp) v(bias_ok) v(vaux) v(xselect.sense_n) v(loadlevel) i(vcharge)
+  set strict_errorhandling
+  op
+  unset strict_errorhandling
+  if $sim_status > 0
+    echo "loop: operating point did not converge, no figures"
+    quit
+  end
+  if v(bias_ok) < 0.5
+    echo "loop: operating point converged with the reference off, no figures"
+    quit
+  end
+  let sense_n = v(xselect.sense_n)
+  let aux = v(vaux)
+  if sense_n > 0.1 * aux & sense_n < 0.9 * aux
+    echo "loop: selector undecided, no figures"
+    quit
+  end
+  echo "loop: operating point converged"
+  let load_error_pct = 100 * (v(vout) - $vout_10u) / $vout_10u
+  echo "load_error_pct = $&load_error_pct"
+  let charge_na = 1e9 * abs(i(vcharge))
+  echo "charge_na = $&charge_na"
+  let charging = charge_na gt 0.05e9 * v(loadlevel)
+  set charging = "$&charging"
 
-* print no margin where the phase has risen above zero, because that is a
-* right-half-plane pole and 180 plus the phase would read as a large margin
-if phase_at_ugf > 0
-  echo "loop: phase above zero at the crossover, no phase margin"
+  * Measure the return ratio
+  echo "loop: AC analysis"
+  ac dec 20 1e-4 10meg
+  let ret = -v(vfb) / v(vfbamp)
+  let ret_db = db(ret)
+  let ret_phase = 180 / pi * cph(ret)
+  * fold the low-frequency phase into -180 to 180 degrees
+  let ret_phase = ret_phase - 360 * floor((ret_phase[0] + 180) / 360)
+  if ret_db[0] < 0
+    echo "loop: return ratio below 0 dB at the lowest frequency, no crossover"
+    quit
+  end
+  meas ac crossover when ret_db = 0 fall=1
+  meas ac phase_at_ugf find ret_phase at=crossover
+  let ugf_hz = crossover
+  echo "ugf_hz = $&ugf_hz"
+
+  * Print no margin where the output is still charging, or where the phase has risen above
+  * zero, because that is a right-half-plane pole and 180 plus the phase would read as a
+  * large margin
+  if $charging > 0
+    echo "loop: output still charging at the operating point, no phase margin"
+  else
+    if phase_at_ugf > 0
+      echo "loop: phase above zero at the crossover, no phase margin"
+    else
+      let pm_deg = 180 + phase_at_ugf
+      echo "pm_deg = $&pm_deg"
+    end
+  end
+
 else
-  let pm_deg = 180 + phase_at_ugf
-  echo "pm_deg = $&pm_deg"
+  if $?cell_up
+
+    * Raise VIN at 1 uA, then the load to 10 uA
+    * Each sweep starts from the nodesets of the cell-up state.
+    let row_load = @vloadlevel[dc]
+    set row_load = "$&row_load"
+    echo "loop: row load $row_load A"
+    echo "loop: DC sweep of VIN and the load to 10 uA"
+    alterparam iload = 1e-5
+    reset
+    save v(vout)
+    dc vscale 0 1 0.001
+    if $sim_status > 0
+      echo "loop: DC sweep to 10 uA did not converge, no figures"
+      quit
+    end
+    let last = length(v(vout)) - 1
+    if last < points - 1
+      echo "loop: DC sweep to 10 uA stopped early, no figures"
+      quit
+    end
+    let vout_10u = v(vout)[last]
+    set vout_10u = "$&vout_10u"
+
+    * Sweep again to the row load
+    echo "loop: DC sweep of VIN and the load to the row load"
+    alterparam iload = $row_load
+    reset
+    save allv
+    dc vscale 0 1 0.001
+    if $sim_status > 0
+      echo "loop: DC sweep to the row load did not converge, no figures"
+      quit
+    end
+    let last = length(v(vout)) - 1
+    if last < points - 1
+      echo "loop: DC sweep to the row load stopped early, no figures"
+      quit
+    end
+
+    * Rerun the deck from the last sweep point
+    set filetype=binary
+    write swept.raw
+    shell python3 $ROOT/benches/settle_nodeset.py swept.raw run.sp swept.sp swept
+    source swept.sp
+
+  else
+
+    * Bring up the cell and the reference with VIN off
+    * Newton fails from a cold start once the reference and the selector are in the loop, so
+    * the DC sweeps start from this state. Only the last 0.1 ms is kept.
+    echo "loop: cell up with VIN off, no operating point taken"
+    save allv
+    tran 1u 2m 1.9m uic
+    let last = length(time) - 1
+    if time[last] < 1.999m
+      echo "loop: cell-up transient stopped early, no figures"
+      quit
+    end
+    set filetype=binary
+    write cell_up.raw
+    shell python3 $ROOT/benches/settle_nodeset.py cell_up.raw run.sp cell_up.sp cell_up
+    source cell_up.sp
+
+  end
 end
-
-* measure VOUT again at 10 uA
-alter vloadlevel dc = 1e-5
-op
-let load_error_pct = 100 * ($vout_load - v(vout)) / v(vout)
-
-echo "load_error_pct = $&load_error_pct"
 .endc
 .end

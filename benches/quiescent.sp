@@ -1,19 +1,21 @@
 kusolar quiescent testbench
 .include ../cells/kusolar.spice
 
-* supplies through their source resistance, ramped from rest
+* Ramp the supplies from rest through their source resistance
 vsupply supply 0 pwl(0 0 100u {vdd})
 rsupply supply vin 10
 cvin vin 0 5n
 vbattery battery 0 pwl(0 0 10u {vbat})
 rbattery battery vbat 10
 
-* output capacitor, sensor front end off
+* Load the output, sensor front end off
+* vcharge reads the current into the external capacitor.
 cout vout nesr 10u
-resr nesr 0 20m
+resr nesr ncharge 20m
+vcharge ncharge 0 0
 cload vload 0 10n
 
-* tester pins idle
+* Idle the tester pins
 rtest test 0 1k
 rpad vpad 0 1k
 ripad ipad 0 1meg
@@ -22,33 +24,60 @@ xdut vin vbat vout vload ready test ipad vpad 0 kusolar
 
 .options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 .control
-save i(vsupply) i(vbattery) v(supply) v(battery) v(vout)
-* power up from rest and settle for 10 ms
-tran 50u 30m uic
+save i(vsupply) i(vbattery) i(vcharge) v(supply) v(battery) v(vout)
 
-* average the power after settling
-let supply_power = -(v(supply) * i(vsupply) + v(battery) * i(vbattery))
-let supply_current = -(i(vsupply) + i(vbattery))
-meas tran power avg supply_power from=10m to=30m
-meas tran current avg supply_current from=10m to=30m
-meas tran vin_current avg i(vsupply) from=10m to=30m
-meas tran vstart find v(vout) at=10m
-meas tran vend find v(vout) at=30m
+* Settle for over a second
+* At zero load the pass gate is held only by the picoampere current of its
+* W/2000 pull-up, so the loop settles with a time constant of 0.2 to 0.5 s.
+echo "quiescent: power-up from rest, load off, 1.6 s"
+tran 1m 1.6 0 10m uic
+let last = length(time) - 1
+let finish = time[last]
+if finish < 1.599
+  echo "quiescent: run stopped at $&finish s, no figures"
+  quit
+end
 
-* take out the charge that VIN still stores on the external capacitor
-* At zero load the loop closes its last millivolts slowly, and the charging current would
-* otherwise count as the macro's own.
-meas tran vin_volts avg v(supply) from=10m to=30m
-let cout_charge = 10u * (vend - vstart) / 20m
-let power_nw = 1e9 * (power - vin_volts * cout_charge)
-let current_na = 1e9 * (current - cout_charge)
-let vin_na = -1e9 * vin_current - 1e9 * cout_charge
-let supply_power_nw = 1e9 * power
-let cout_charge_na = 1e9 * cout_charge
-echo "power_nw = $&power_nw"
-echo "current_na = $&current_na"
+* Average the supply and capacitor currents over the last 0.2 s
+let vin_power = -v(supply) * i(vsupply)
+let cell_power = -v(battery) * i(vbattery)
+let charge_power = v(supply) * i(vcharge)
+meas tran vin_current avg i(vsupply) from=1.4 to=1.6
+meas tran cell_current avg i(vbattery) from=1.4 to=1.6
+meas tran charge avg i(vcharge) from=1.4 to=1.6
+meas tran vin_watts avg vin_power from=1.4 to=1.6
+meas tran cell_watts avg cell_power from=1.4 to=1.6
+meas tran charge_watts avg charge_power from=1.4 to=1.6
+meas tran vout_settled avg v(vout) from=1.4 to=1.6
+let vin_na = -1e9 * vin_current
+let cell_na = -1e9 * cell_current
+let charge_na = 1e9 * charge
+let vout_v = vout_settled
 echo "vin_na = $&vin_na"
-echo "supply_power_nw = $&supply_power_nw"
-echo "cout_charge_na = $&cout_charge_na"
+echo "cell_na = $&cell_na"
+echo "charge_na = $&charge_na"
+echo "vout_v = $&vout_v"
+
+* Judge the charge term against each figure
+* The capacitor charges from VIN, so its share of the power is VIN times the
+* charge current.
+let current = vin_na + cell_na
+let power = 1e9 * (vin_watts + cell_watts)
+let charge_pct = 100 * abs(charge_na) / current
+let charge_power_pct = 100 * 1e9 * abs(charge_watts) / power
+echo "charge_pct = $&charge_pct"
+echo "charge_power_pct = $&charge_power_pct"
+if charge_pct < 5
+  let current_na = current
+  echo "current_na = $&current_na"
+else
+  echo "quiescent: VOUT not settled, charge term $&charge_pct % of the current, no current figure"
+end
+if charge_power_pct < 5
+  let power_nw = power
+  echo "power_nw = $&power_nw"
+else
+  echo "quiescent: VOUT not settled, charge term $&charge_power_pct % of the power, no power figure"
+end
 .endc
 .end

@@ -1,37 +1,50 @@
 * LV device stress at VIN 1.8 V
 
+.include ../cells/ptat_ref.spice
+.include ../cells/vref_gen.spice
+.include ../cells/supply_select.spice
 .include ../cells/error_amp.spice
 .include ../cells/pass_stage.spice
 .include ../cells/fb_divider.spice
 .include ../cells/ov_clamp.spice
-.options num_threads=1 method=gear reltol=1e-4 abstol=1e-14
+.options num_threads=1 gmin=1e-15 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 
-* VIN first, then the backup cell from 2 ms
+* Raise VIN first, then the backup cell from 2 ms
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 10
+cvin vin 0 5n
 vbattery battery 0 pwl(0 0 2m 0 2.1m {vbat})
-rbattery battery vaux 10
+rbattery battery vbat 10
 
-* reference and bias stand-ins, both following VAUX
-evref vref 0 vaux 0 0.475
-gbias vaux nbias vaux 0 3n
-xbias nbias nbias 0 0 sg13_lv_nmos w=1u l=4u ng=1
+* Bias the regulator from the macro's own reference
+* The monitor, latch, load switch and test path are left out.
+xref vaux 0 vref nbias pbias bias_ok ptat_ref
+xvref vaux 0 pbias vref vref_gen
+xselect vout vbat vaux 0 pbias nbias bias_ok supply_select
 
-* regulator
+* Build the regulator
 xamp vin vaux 0 vref vfb nbias irep gate error_amp
 xpass vin gate vout irep pass_stage
 xdivider vout vfb 0 fb_divider
 xclamp vout vfb vref nbias 0 ov_clamp
 
-* output capacitor, load off
+* Load the output with its capacitor only
 cout vout nesr 10u
 resr nesr 0 20m
 
 .control
-save v(nbias) v(vfb) v(vout) v(vref) v(xamp.bleed1) v(xamp.bleed2) v(xamp.bleed3) v(xamp.bleed4) v(xamp.bleed5) v(xamp.bleed6) v(xamp.bleed7) v(xamp.cascmid) v(xamp.fixlow) v(xamp.fixmid) v(xamp.fold1) v(xamp.fold2) v(xamp.limit) v(xamp.nrep) v(xamp.out) v(xamp.repmid) v(xamp.tail) v(xclamp.mid1) v(xclamp.mid2) v(xclamp.mid3) v(xclamp.out) v(xclamp.sense) v(xclamp.tail)
+optran 1 1 1 0 0 0
+save v(vaux) v(nbias) v(vfb) v(vout) v(vref) v(xamp.bleed1) v(xamp.bleed2) v(xamp.bleed3) v(xamp.bleed4) v(xamp.bleed5) v(xamp.bleed6) v(xamp.bleed7) v(xamp.cascmid) v(xamp.fixlow) v(xamp.fixmid) v(xamp.fold1) v(xamp.fold2) v(xamp.limit) v(xamp.nrep) v(xamp.out) v(xamp.repmid) v(xamp.tail) v(xclamp.mid1) v(xclamp.mid2) v(xclamp.mid3) v(xclamp.out) v(xclamp.sense) v(xclamp.tail)
 tran 10u 8m
+if $sim_status > 0
+  echo "stress: transient or its operating point did not converge, no figures"
+  quit
+end
+echo "stress: operating point converged"
 
-* largest terminal voltages of every LV device, from node voltages
+* Take the largest terminal voltages of every LV device on VIN's side
+* ptat_ref, vref_gen and supply_select are not listed, because every terminal of theirs sits on
+* VAUX, VOUT or VBAT, which stay below 1.1 V (vaux_max_v and vout_max_v below).
 let vgs = vector(26)
 let vgd = vector(26)
 let vds = vector(26)
@@ -143,7 +156,11 @@ let lv_vgs_max_v = vecmax(vgs)
 let lv_vgd_max_v = vecmax(vgd)
 let lv_vds_max_v = vecmax(vds)
 let finish = time[length(time) - 1]
+let vaux_max_v = vecmax(v(vaux))
+let vout_max_v = vecmax(v(vout))
 if finish ge 7.999e-3
+  echo "vaux_max_v = $&vaux_max_v"
+  echo "vout_max_v = $&vout_max_v"
   echo "lv_vgs_max_v = $&lv_vgs_max_v"
   echo "lv_vgd_max_v = $&lv_vgd_max_v"
   echo "lv_vds_max_v = $&lv_vds_max_v"

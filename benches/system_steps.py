@@ -112,6 +112,19 @@ def handover_dip(waves, when):
     return float(settled - np.min(window(waves, "vload", start, stop)))
 
 
+def ready_excursion(waves):
+    """Largest excursion of READY below ground or above VAUX, zero while it stays within them."""
+    below = float(np.max(-waves["ready"]))
+    above = float(np.max(waves["ready"] - waves["vaux"]))
+    return max(below, above, 0.0)
+
+
+def switch_drop(waves, start, stop):
+    """Largest VOUT minus VLOAD between start and stop."""
+    drop = window(waves, "vout", start, stop) - window(waves, "vload", start, stop)
+    return float(np.max(drop))
+
+
 def evaluate(waves):
     """Figures and steps of one system run."""
     time = waves["time"]
@@ -157,6 +170,7 @@ def evaluate(waves):
     for when in (t_dark - 1e-3, t_end):
         connect_ok = connect_ok and abs(value_at(waves, "vout", when) - value_at(waves, "vload", when)) <= PATH_DROP_V
     figures["connects"] = len(rises)
+    figures["ready_excursion_mv"] = 1e3 * ready_excursion(waves)
 
     # release
     dark_falls = [t for t in falls if t_dark <= t < t_bright_again]
@@ -167,6 +181,13 @@ def evaluate(waves):
         release_ok = release_ok and RELEASE_RATIO[0] <= figures["release_ratio"] <= RELEASE_RATIO[1]
         dips.append(handover_dip(waves, dark_falls[0]))
     steps["release"] = release_ok
+
+    # switch drop at 500 uA while the load is on VOUT, up to the release handover
+    if first_rises and first_rises[0] < t_load and dark_falls:
+        on_vout = not [t for t in falls if t_load <= t < dark_falls[0]]
+        if on_vout:
+            release = dark_falls[0] - HANDOVER_S
+            figures["vout_switch_drop_mv"] = 1e3 * switch_drop(waves, t_load, release)
 
     # fall back
     fallback_ok = len(dark_falls) == 1

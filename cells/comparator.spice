@@ -28,4 +28,16 @@ xgain out first vaux vaux sg13_lv_pmos w=1u l=1.25u ng=1
 xsink2 out nbias stack vss sg13_lv_nmos w=1u l=4u ng=1
 xsink1 stack nbias vss vss sg13_lv_nmos w=1u l=4u ng=1
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_first first vss 2.5f
+cwire_inm inm vss 1.5f
+cwire_inp inp vss 1.5f
+cwire_mirror mirror vss 3.0f
+cwire_nbias nbias vss 2.5f
+cwire_out out vss 2.0f
+cwire_pbias pbias vss 1.0f
+cwire_stack stack vss 2.0f
+cwire_tail tail vss 2.5f
+cwire_vaux vaux vss 2.5f
+
 .ends comparator

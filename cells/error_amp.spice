@@ -85,4 +85,33 @@ xlimit limit nbias vss vss sg13_lv_nmos w=500u l=4u ng=50
 * the pass device mirrors it, and the gate node stays low impedance at every load
 xpullup gate gate vin vin sg13_hv_pmos w=1.5u l=0.45u ng=1
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_bleed1 bleed1 vss 2.0f
+cwire_bleed2 bleed2 vss 2.0f
+cwire_bleed3 bleed3 vss 2.0f
+cwire_bleed4 bleed4 vss 2.0f
+cwire_bleed5 bleed5 vss 2.0f
+cwire_bleed6 bleed6 vss 2.0f
+cwire_bleed7 bleed7 vss 2.0f
+cwire_casc casc vss 3.5f
+cwire_cascmid cascmid vss 2.9f
+cwire_fixlow fixlow vss 2.0f
+cwire_fixmid fixmid vss 2.0f
+cwire_fold1 fold1 vss 4.2f
+cwire_fold2 fold2 vss 4.2f
+cwire_gate gate vss 3.3f
+cwire_irep irep vss 1.5f
+cwire_limit limit vss 7.8f
+cwire_nbias nbias vss 8.9f
+cwire_nrep nrep vss 9.7f
+cwire_out out vss 5.0f
+cwire_pbias_in pbias_in vss 4.2f
+cwire_repmid repmid vss 2.0f
+cwire_tail tail vss 3.5f
+cwire_upper upper vss 3.6f
+cwire_vaux vaux vss 2.0f
+cwire_vfb vfb vss 1.9f
+cwire_vin vin vss 4.6f
+cwire_vref vref vss 2.4f
+
 .ends error_amp

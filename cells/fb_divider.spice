@@ -21,4 +21,14 @@ xrbot4 nbot3 vss vss rhigh w=0.5u l=4016u b=0
 xctop vout vfb cap_cmim w=60u l=60.3u
 xcbot vfb vss cap_cmim w=60u l=60u
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_nbot1 nbot1 vss 2.0f
+cwire_nbot2 nbot2 vss 2.0f
+cwire_nbot3 nbot3 vss 2.0f
+cwire_ntop1 ntop1 vss 2.0f
+cwire_ntop2 ntop2 vss 2.0f
+cwire_ntop3 ntop3 vss 2.0f
+cwire_vfb vfb vss 3.0f
+cwire_vout vout vss 2.0f
+
 .ends fb_divider

@@ -23,6 +23,6 @@ xselect vout vbat vaux vss pbias nbias bias_ok supply_select
 xswitch vaux vss vout vbat vload q qb bias_ok ready load_switch
 
 * production test
-xtest vaux vss test vout vpad nbias ipad ltop test_path
+xtest vaux vss test vout vpad nbias ipad ltop test_copy test_copy test_path
 
 .ends kusolar

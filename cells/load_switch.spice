@@ -61,4 +61,27 @@ xreadyn2 ready_mid bias_ok vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xreadyp ready ready_n vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
 xreadyn ready ready_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_bat_off bat_off vss 3.0f
+cwire_bat_on bat_on vss 3.0f
+cwire_bat_stack bat_stack vss 2.0f
+cwire_bias_ok bias_ok vss 2.0f
+cwire_gate_bat gate_bat vss 5.3f
+cwire_gate_bat_mid gate_bat_mid vss 2.0f
+cwire_gate_out gate_out vss 14.6f
+cwire_gate_out_mid gate_out_mid vss 2.0f
+cwire_middle middle vss 12.1f
+cwire_out_off out_off vss 3.5f
+cwire_out_on out_on vss 4.0f
+cwire_out_stack out_stack vss 2.0f
+cwire_q q vss 2.0f
+cwire_qb qb vss 2.0f
+cwire_ready ready vss 2.0f
+cwire_ready_mid ready_mid vss 2.0f
+cwire_ready_n ready_n vss 3.5f
+cwire_vaux vaux vss 6.5f
+cwire_vbat vbat vss 2.3f
+cwire_vload vload vss 7.6f
+cwire_vout vout vss 6.3f
+
 .ends load_switch

@@ -23,4 +23,16 @@ xmirout out sense vout vout sg13_lv_pmos w=1u l=4u ng=1
 * 4u x 1u HV: picoamperes with out at the tail level, microamperes once out rises to VOUT
 xshunt vout out vss vss sg13_hv_nmos w=4u l=1u ng=4
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_mid1 mid1 vss 2.0f
+cwire_mid2 mid2 vss 2.0f
+cwire_mid3 mid3 vss 2.0f
+cwire_nbias nbias vss 3.0f
+cwire_out out vss 3.2f
+cwire_sense sense vss 3.2f
+cwire_tail tail vss 3.0f
+cwire_vfb vfb vss 1.7f
+cwire_vout vout vss 2.9f
+cwire_vref vref vss 1.8f
+
 .ends ov_clamp

@@ -15,4 +15,10 @@ xreplica irep gate vin vin sg13_hv_pmos w=1.5u l=0.45u ng=1
 * on VIN the solver stalls there during the start-up inrush
 xbypass vin vout cap_cmim w=120u l=120u
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_gate gate 0 32.0f
+cwire_irep irep 0 1.5f
+cwire_vin vin 0 32.5f
+cwire_vout vout 0 32.0f
+
 .ends pass_stage

@@ -74,4 +74,23 @@ xm21 bias_ok detect_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * the whole macro.
 xc4 bias_ok vss cap_cmim w=10u l=10u
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_bias_ok bias_ok vss 3.0f
+cwire_detect detect vss 3.5f
+cwire_detect_1 detect_1 vss 2.0f
+cwire_detect_2 detect_2 vss 2.0f
+cwire_detect_3 detect_3 vss 2.0f
+cwire_detect_n detect_n vss 3.0f
+cwire_hyst hyst vss 2.5f
+cwire_nbias nbias vss 6.8f
+cwire_pbias pbias vss 5.3f
+cwire_ptat ptat vss 2.8f
+cwire_sense sense vss 3.0f
+cwire_sense_mid sense_mid vss 2.0f
+cwire_start start vss 3.0f
+cwire_starve starve vss 2.0f
+cwire_valid valid vss 2.5f
+cwire_vaux vaux vss 5.5f
+cwire_vref vref vss 1.5f
+
 .ends ptat_ref

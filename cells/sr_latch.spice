@@ -38,4 +38,20 @@ xqbp2 qb q qb_mid vaux sg13_lv_pmos w=0.5u l=1u ng=1
 xqbn1 qb set_gated vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xqbn2 qb q vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_bias_ok bias_ok vss 2.0f
+cwire_clear clear vss 4.5f
+cwire_clear_mid clear_mid vss 2.0f
+cwire_gate_mid gate_mid vss 2.0f
+cwire_q q vss 3.5f
+cwire_q_mid q_mid vss 2.0f
+cwire_qb qb vss 3.5f
+cwire_qb_mid qb_mid vss 2.0f
+cwire_reset reset vss 2.0f
+cwire_reset_n reset_n vss 3.0f
+cwire_set set vss 2.0f
+cwire_set_gated set_gated vss 3.5f
+cwire_set_n set_n vss 3.0f
+cwire_vaux vaux vss 4.5f
+
 .ends sr_latch

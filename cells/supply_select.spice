@@ -69,4 +69,30 @@ xgbn1 gate_bat sense_n gate_bat_low vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xgbn2 gate_bat gate_out gate_bat_low vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xgbn3 gate_bat_low bias_ok vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_bias_ok bias_ok vss 3.0f
+cwire_common common vss 4.5f
+cwire_extra_bat extra_bat vss 2.0f
+cwire_extra_out extra_out vss 2.0f
+cwire_gate_bat gate_bat vss 4.5f
+cwire_gate_bat_low gate_bat_low vss 2.5f
+cwire_gate_bat_mid gate_bat_mid vss 2.0f
+cwire_gate_out gate_out vss 4.5f
+cwire_gate_out_low gate_out_low vss 2.5f
+cwire_gate_out_mid gate_out_mid vss 2.0f
+cwire_nbias nbias vss 5.0f
+cwire_pbias pbias vss 1.0f
+cwire_sense sense vss 4.0f
+cwire_sense_buf sense_buf vss 3.0f
+cwire_sense_n sense_n vss 4.5f
+cwire_sinkbat1 sinkbat1 vss 2.0f
+cwire_sinkbat2 sinkbat2 vss 2.0f
+cwire_sinkbat3 sinkbat3 vss 2.0f
+cwire_sinkout1 sinkout1 vss 2.0f
+cwire_sinkout2 sinkout2 vss 2.0f
+cwire_sinkout3 sinkout3 vss 2.0f
+cwire_vaux vaux vss 6.5f
+cwire_vbat vbat vss 3.5f
+cwire_vout vout vss 3.5f
+
 .ends supply_select

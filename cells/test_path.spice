@@ -1,6 +1,6 @@
 * Production test path
 
-.subckt test_path vaux vss test vout vpad nbias ipad ltop
+.subckt test_path vaux vss test vout vpad nbias ipad ltop copy copy_sense
 
 * Pull test down, I_B/2 from two series units
 xm1 pull nbias vss vss sg13_lv_nmos w=1u l=4u ng=1
@@ -17,9 +17,9 @@ xm6 test_on test_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 * Sink 100 I_B into ipad
 * 100 fingers of the nbias unit. The gate stays on nbias in both modes,
 * because a switch there would leak into the reference.
-xm7 drain nbias vss vss sg13_lv_nmos w=100u l=4u ng=100
+xm7 copy nbias vss vss sg13_lv_nmos w=100u l=4u ng=100
 * 200u x 0.5u: a low VGS keeps the amplifier output within its range
-xm8 switched cascode drain vss sg13_lv_nmos w=200u l=0.5u ng=100
+xm8 switched cascode copy vss sg13_lv_nmos w=200u l=0.5u ng=100
 * 10u x 0.5u: cuts ipad off while test is low, with its gate at vaux
 xm9 ipad test_n switched vaux sg13_lv_pmos w=10u l=0.5u ng=2
 
@@ -36,10 +36,12 @@ xm13 tail mirror head vaux sg13_lv_pmos w=2u l=4u ng=2
 * Hold the copy's drain at nbias
 * The output device of the reference is a diode, so the copy matches it only
 * at the same drain voltage. That voltage is under 4 V_T at ff and 70 C, where
-* 1 mV of difference moves the copy by about 0.6 percent.
+* 1 mV of difference moves the copy by about 0.6 percent. The drain reaches
+* the amplifier through the port pair copy and copy_sense, which the top level
+* joins, so that a testbench can break this loop.
 * 4u x 4u pair: PMOS inputs work at the 50 to 170 mV of nbias
 xm14 fold nbias tail vaux sg13_lv_pmos w=4u l=4u ng=2
-xm15 cascode drain tail vaux sg13_lv_pmos w=4u l=4u ng=2
+xm15 cascode copy_sense tail vaux sg13_lv_pmos w=4u l=4u ng=2
 * 2u x 4u mirror: long devices for matching at I_B
 xm16 fold fold vss vss sg13_lv_nmos w=2u l=4u ng=2
 xm17 cascode fold vss vss sg13_lv_nmos w=2u l=4u ng=2
@@ -53,5 +55,25 @@ xm19 ltop test_n vout vss sg13_lv_nmos w=1u l=0.5u ng=1
 xm20 ltop test_on vout vaux sg13_lv_pmos w=1u l=0.5u ng=1
 xm21 ltop test_on vpad vss sg13_lv_nmos w=1u l=0.5u ng=1
 xm22 ltop test_n vpad vaux sg13_lv_pmos w=1u l=0.5u ng=1
+
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_cascode cascode vss 13.9f
+cwire_copy copy vss 22.0f
+cwire_copy_sense copy_sense vss 1.7f
+cwire_fold fold vss 3.8f
+cwire_head head vss 2.7f
+cwire_ipad ipad vss 1.7f
+cwire_ltop ltop vss 3.0f
+cwire_mirror mirror vss 3.2f
+cwire_nbias nbias vss 13.7f
+cwire_pull pull vss 2.0f
+cwire_switched switched vss 12.2f
+cwire_tail tail vss 3.1f
+cwire_test test vss 2.5f
+cwire_test_n test_n vss 5.7f
+cwire_test_on test_on vss 3.0f
+cwire_vaux vaux vss 2.5f
+cwire_vout vout vss 2.0f
+cwire_vpad vpad vss 2.0f
 
 .ends test_path

@@ -35,4 +35,19 @@ xr1 vss vss r1 r1 sg13_lv_pmos w=1.6u l=1u ng=1
 xcra top tap_release cap_cmim w=40u l=50u
 xcrb tap_release vss cap_cmim w=17u l=22u
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_c1 c1 vss 2.5f
+cwire_c2 c2 vss 2.5f
+cwire_c3 c3 vss 2.5f
+cwire_c4 c4 vss 2.5f
+cwire_c6 c6 vss 2.5f
+cwire_c7 c7 vss 2.5f
+cwire_r1 r1 vss 2.5f
+cwire_r2 r2 vss 2.5f
+cwire_r3 r3 vss 2.5f
+cwire_r4 r4 vss 2.5f
+cwire_tap_connect tap_connect vss 3.5f
+cwire_tap_release tap_release vss 3.5f
+cwire_top top vss 3.0f
+
 .ends threshold_ladder

@@ -16,4 +16,10 @@ xr1 vref diode vss rhigh w=0.5u l=50u b=506
 * slow cold and fast hot corners
 xm2 diode diode vss vss sg13_lv_nmos w=0.15u l=100u ng=1
 
+* Estimate the wire loads (written by tools/wire_load.py)
+cwire_diode diode vss 2.5f
+cwire_pbias pbias vss 1.5f
+cwire_vaux vaux vss 1.5f
+cwire_vref vref vss 2.0f
+
 .ends vref_gen

@@ -14,8 +14,15 @@ VBAT = 1.0
 
 
 def synthetic(connect_at=0.80, release_at=0.60, ready_inverted=False, dips=(0.0, 0.0, 0.0),
-              relapse=False, steps=24001):
-    """An ideal macro: VOUT charges, regulates, discharges in the dark and recharges."""
+              relapse=False, ready_spikes=(0.0, 0.0), drop_growth=0.0, drop_spike=None,
+              steps=24001):
+    """An ideal macro: VOUT charges, regulates, discharges in the dark and recharges.
+
+    ready_spikes puts READY that far below ground just before the first connect and that far
+    above VAUX just before the release. drop_growth widens the VOUT switch drop from 5 mV at
+    the regulated value by this much at the release level, and drop_spike (time, volts) adds
+    one sample of extra drop.
+    """
     time = np.linspace(0.0, 120e-3, steps)
     light = np.where((time < 50e-3) | (time >= 80e-3), 1.0, 70e-6)
     enable = np.where(time >= 30e-3, 1.0, 0.0)
@@ -42,10 +49,17 @@ def synthetic(connect_at=0.80, release_at=0.60, ready_inverted=False, dips=(0.0,
     if ready_inverted:
         ready = vaux - ready
 
-    vload = np.where(ready > 0.5 * vaux, vout - 5e-3, VBAT - 10e-3)
-    transitions = np.nonzero(np.diff(ready > 0.5 * vaux))[0]
+    on_vout = ready > 0.5 * vaux
+    growth = drop_growth * np.clip((REGULATED - vout) / (0.4 * REGULATED), 0.0, None)
+    vload = np.where(on_vout, vout - 5e-3 - growth, VBAT - 10e-3)
+    if drop_spike is not None:
+        vload[np.searchsorted(time, drop_spike[0])] -= drop_spike[1]
+    transitions = np.nonzero(np.diff(on_vout))[0]
     for number, index in enumerate(transitions[:3]):
         vload[index:index + 2] -= dips[number]
+    if len(transitions) >= 2:
+        ready[transitions[0]] = -ready_spikes[0]
+        ready[transitions[1]] = vaux[transitions[1]] + ready_spikes[1]
     return {"time": time, "vout": vout, "vload": vload, "ready": ready, "vin": 1.5 * light,
             "vbat": np.full_like(time, VBAT), "light": light, "enable": enable, "vaux": vaux}
 
@@ -101,6 +115,60 @@ def test_worst_handover_dip_in_either_order(dips):
     figures, steps = system_steps.evaluate(synthetic(dips=dips))
     assert figures["vload_dip_mv"] == pytest.approx(80.0, abs=6.0)
     assert not steps["connect"]
+
+
+def test_ready_within_its_rails_reads_zero():
+    print("checking READY that stays between ground and VAUX")
+    figures, _ = system_steps.evaluate(synthetic())
+    assert figures["ready_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("spikes, worst", [((0.24, 0.09), 240.0), ((0.05, 0.2), 200.0)])
+def test_ready_excursion_takes_the_larger_side(spikes, worst):
+    print(f"checking READY {spikes[0]} V below ground and {spikes[1]} V above VAUX")
+    figures, steps = system_steps.evaluate(synthetic(ready_spikes=spikes))
+    assert figures["ready_excursion_mv"] == pytest.approx(worst, abs=0.5)
+    assert figures["steps_ok"] == 4, steps
+
+
+def test_ready_glitch_inside_the_rails_is_not_an_excursion():
+    print("checking a READY glitch to mid-rail")
+    waves = synthetic()
+    waves["ready"][12000] = 0.5
+    figures, _ = system_steps.evaluate(waves)
+    assert figures["ready_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_switch_drop_grows_to_the_release():
+    print("checking a switch drop that grows from 5 mV to 60 mV at the release")
+    figures, _ = system_steps.evaluate(synthetic(drop_growth=0.055))
+    assert figures["vout_switch_drop_mv"] == pytest.approx(60.0, abs=1.0)
+
+
+def test_switch_drop_of_a_plain_switch():
+    print("checking a constant 5 mV switch drop")
+    figures, _ = system_steps.evaluate(synthetic())
+    assert figures["vout_switch_drop_mv"] == pytest.approx(5.0, abs=0.1)
+
+
+@pytest.mark.parametrize("growth, spike", [(0.035, 0.075), (0.075, 0.035)])
+def test_switch_drop_takes_the_worst_in_either_order(growth, spike):
+    print(f"checking a drop of {growth} V at the release and {spike} V after the load step")
+    figures, _ = system_steps.evaluate(synthetic(drop_growth=growth, drop_spike=(31e-3, spike)))
+    assert figures["vout_switch_drop_mv"] == pytest.approx(80.0, abs=1.0)
+
+
+def test_switch_drop_before_the_load_step_is_not_counted():
+    print("checking a drop at 10 uA, before the load step")
+    figures, _ = system_steps.evaluate(synthetic(drop_spike=(20e-3, 0.1)))
+    assert figures["vout_switch_drop_mv"] == pytest.approx(5.0, abs=0.1)
+
+
+def test_switch_drop_needs_a_release():
+    print("checking a run that never releases")
+    figures, steps = system_steps.evaluate(synthetic(release_at=0.0))
+    assert "vout_switch_drop_mv" not in figures
+    assert not steps["release"]
 
 
 def test_power_up_glitch_is_not_an_edge():
