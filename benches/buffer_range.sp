@@ -9,16 +9,24 @@
 .include ../cells/ov_clamp.spice
 .options num_threads=1 gmin=1e-15 abstol=1e-14
 
-.param vdd=1.2 vbat=1.0 iload=5e-4 celldrop=0
+.param vdd=1.2 vbat=1.0 iload=0
+
+* Walk the bench through its states
+* vscale drives the DC sweeps. VIN rises from 0 to 1, the load goes from 1 uA to loadlevel
+* from 1 to 2, and the cell returns from any drop from 2 to 3. Its DC value is the last
+* state, and a transient holds it at zero with VIN off.
+.func part(x) {min(max(x, 0), 1)}
+.func blend(low, high, x) {low * (1 - part(x)) * (1 - part(x)) + high * part(x) * part(x)}
+vscale scale 0 dc 3 pwl(0 0 1 0)
 
 * Feed VIN and the backup cell
-* vscale drives the DC sweeps. VIN rises over its first half and the load moves over its
-* second. celldrop lowers the cell while the selector is seeded on VOUT.
-vscale scale 0 1
-bsupply supply 0 v = {vdd} * min(2 * v(scale), 1)
+* vdrop lowers the cell while the selector is seeded on VOUT.
+bsupply supply 0 v = {vdd} * part(v(scale))
 rsupply supply vin 10
-vbattery battery 0 {vbat - celldrop}
-rbattery battery vbat 10
+vbattery battery 0 dc {vbat} pwl(0 0 10u {vbat})
+vdrop drop 0 dc 0 pwl(0 0 1 0)
+bdrop battery cell v = v(drop) * (1 - part(v(scale) - 2))
+rbattery cell vbat 10
 
 * Bias the regulator from the macro's own reference
 * The monitor, latch, load switch and test path are left out.
@@ -33,10 +41,7 @@ xdivider vout vfb 0 fb_divider
 xclamp vout vfb vref nbias 0 ov_clamp
 
 * Load the output
-* vcharge reads the current still charging the capacitor, which a true DC operating point
-* holds at zero.
-cout vout ncharge 10u
-vcharge ncharge nesr 0
+cout vout nesr 10u
 resr nesr 0 20m
 
 * Hand the load over from 1 uA to the bench load
@@ -44,191 +49,168 @@ resr nesr 0 20m
 * lifts VOUT past the selector's threshold. It then blends quadratically into loadlevel, so
 * that it never steps up from zero, where a few tenths of a microampere move the gate by
 * 0.2 V. It fades out below 0.1 V so that no operating point has VOUT below ground.
-.func share(x) {max(2 * x - 1, 0)}
 vloadlevel loadlevel 0 {iload}
-bload vout 0 i = (1e-6 * (1 - share(v(scale))) * (1 - share(v(scale))) +
-+ v(loadlevel) * share(v(scale)) * share(v(scale))) * tanh(max(v(vout), 0) / 0.05)
-
-* Seed the operating points
-* Newton fails from a cold start once the reference and the selector are in the loop. Every
-* node therefore gets a nodeset, first near the state with VIN off and the cell up, then from
-* the last point of each DC sweep. The list in .control has the same order, and its first
-* nine entries are the selector's decision nodes.
-.param guess1=0 guess2={vbat} guess3=0 guess4={vbat} guess5={vbat} guess6=0 guess7=0
-+ guess8={vbat} guess9=0 guess10={vbat} guess11=0 guess12=0 guess13=0.08 guess14={vbat - 0.23}
-+ guess15={vbat} guess16={vbat} guess17=0 guess18=0 guess19=0 guess20=0.48 guess21=0 guess22=0
-+ guess23=0 guess24=0 guess25=0 guess26=0 guess27=0 guess28=0 guess29=0 guess30=0 guess31=0
-+ guess32=0 guess33=0 guess34=0 guess35=0 guess36=0 guess37=0 guess38=0 guess39=0 guess40=0
-+ guess41=0 guess42=0 guess43=0 guess44=0 guess45=0 guess46=0 guess47=0 guess48=0 guess49=0
-+ guess50=0 guess51=0 guess52=0 guess53={vbat} guess54=0 guess55=0 guess56=0 guess57=0
-+ guess58=0.17 guess59=0.075 guess60=0.23 guess61={vbat} guess62={vbat} guess63=0 guess64=0.17
-+ guess65={vbat - 0.14} guess66={vbat - 0.14} guess67=0 guess68=0 guess69=0 guess70=0 guess71=0
-+ guess72=0 guess73=0 guess74=0.21
-.nodeset v(xselect.sense)={guess1} v(xselect.sense_n)={guess2} v(xselect.sense_buf)={guess3}
-+ v(xselect.gate_out)={guess4} v(xselect.gate_out_mid)={guess5} v(xselect.gate_out_low)={guess6}
-+ v(xselect.gate_bat)={guess7} v(xselect.gate_bat_mid)={guess8} v(xselect.gate_bat_low)={guess9}
-+ v(bias_ok)={guess10} v(gate)={guess11} v(irep)={guess12} v(nbias)={guess13} v(pbias)={guess14}
-+ v(vaux)={guess15} v(vbat)={guess16} v(vfb)={guess17} v(vin)={guess18} v(vout)={guess19}
-+ v(vref)={guess20} v(xamp.bleed1)={guess21} v(xamp.bleed2)={guess22} v(xamp.bleed3)={guess23}
-+ v(xamp.bleed4)={guess24} v(xamp.bleed5)={guess25} v(xamp.bleed6)={guess26}
-+ v(xamp.bleed7)={guess27} v(xamp.casc)={guess28} v(xamp.cascmid)={guess29}
-+ v(xamp.fixlow)={guess30} v(xamp.fixmid)={guess31} v(xamp.fold1)={guess32}
-+ v(xamp.fold2)={guess33} v(xamp.limit)={guess34} v(xamp.nrep)={guess35} v(xamp.out)={guess36}
-+ v(xamp.pbias_in)={guess37} v(xamp.repmid)={guess38} v(xamp.tail)={guess39}
-+ v(xamp.upper)={guess40} v(xclamp.mid1)={guess41} v(xclamp.mid2)={guess42}
-+ v(xclamp.mid3)={guess43} v(xclamp.out)={guess44} v(xclamp.sense)={guess45}
-+ v(xclamp.tail)={guess46} v(xdivider.nbot1)={guess47} v(xdivider.nbot2)={guess48}
-+ v(xdivider.nbot3)={guess49} v(xdivider.ntop1)={guess50} v(xdivider.ntop2)={guess51}
-+ v(xdivider.ntop3)={guess52} v(xref.detect)={guess53} v(xref.detect_1)={guess54}
-+ v(xref.detect_2)={guess55} v(xref.detect_3)={guess56} v(xref.detect_n)={guess57}
-+ v(xref.hyst)={guess58} v(xref.ptat)={guess59} v(xref.sense)={guess60}
-+ v(xref.sense_mid)={guess61} v(xref.start)={guess62} v(xref.starve)={guess63}
-+ v(xref.valid)={guess64} v(xselect.common)={guess65} v(xselect.extra_bat)={guess66}
-+ v(xselect.extra_out)={guess67} v(xselect.sinkbat1)={guess68} v(xselect.sinkbat2)={guess69}
-+ v(xselect.sinkbat3)={guess70} v(xselect.sinkout1)={guess71} v(xselect.sinkout2)={guess72}
-+ v(xselect.sinkout3)={guess73} v(xvref.diode)={guess74}
+bload vout 0 i = blend(1e-6, v(loadlevel), v(scale) - 1) * tanh(max(v(vout), 0) / 0.05)
 
 .control
 optran 1 1 1 0 0 0
-set nodes = ( xselect.sense xselect.sense_n xselect.sense_buf xselect.gate_out
-+ xselect.gate_out_mid xselect.gate_out_low xselect.gate_bat xselect.gate_bat_mid
-+ xselect.gate_bat_low bias_ok gate irep nbias pbias vaux vbat vfb vin vout vref xamp.bleed1
-+ xamp.bleed2 xamp.bleed3 xamp.bleed4 xamp.bleed5 xamp.bleed6 xamp.bleed7 xamp.casc xamp.cascmid
-+ xamp.fixlow xamp.fixmid xamp.fold1 xamp.fold2 xamp.limit xamp.nrep xamp.out xamp.pbias_in
-+ xamp.repmid xamp.tail xamp.upper xclamp.mid1 xclamp.mid2 xclamp.mid3 xclamp.out xclamp.sense
-+ xclamp.tail xdivider.nbot1 xdivider.nbot2 xdivider.nbot3 xdivider.ntop1 xdivider.ntop2
-+ xdivider.ntop3 xref.detect xref.detect_1 xref.detect_2 xref.detect_3 xref.detect_n xref.hyst
-+ xref.ptat xref.sense xref.sense_mid xref.start xref.starve xref.valid xselect.common
-+ xselect.extra_bat xselect.extra_out xselect.sinkbat1 xselect.sinkbat2 xselect.sinkbat3
-+ xselect.sinkout1 xselect.sinkout2 xselect.sinkout3 xvref.diode )
-let points = 501
 
-* Raise VIN from zero at 1 uA
-echo "buffer_range: DC sweep of VIN at 1 uA"
-save $nodes
-dc vscale 0 0.5 0.001
-if $sim_status > 0
-  echo "buffer_range: DC sweep of VIN did not converge, no figures"
-  quit
+* Tell the passes apart
+* Each pass writes its last point as nodesets into a copy of this deck and sources it. The
+* copy sets stage in a control section of its own, and every pass quits once its copy
+* returns, so that no pass runs on into a later block.
+if $?stage
+  echo "buffer_range: stage $stage"
+else
+  set stage = cold
 end
-let last = length(v(vout)) - 1
-if last < points - 1
-  echo "buffer_range: DC sweep of VIN stopped early, no figures"
-  quit
-end
-let index = 1
-foreach node $nodes
-  let value = v($node)[last]
-  alterparam guess$&index = $&value
-  let index = index + 1
-end
-set vin_plot = $curplot
-let cell_high = @vbattery[dc]
-set cell_high = "$&cell_high"
-let vout_start = v(vout)[last]
-set vout_start = "$&vout_start"
-let vbat_start = v(vbat)[last]
-set vbat_start = "$&vbat_start"
+strcmp cold "$stage" "cold"
+strcmp cell_up "$stage" "cell_up"
+strcmp flip "$stage" "flip"
+strcmp light "$stage" "light"
 
-* Raise the load to 500 uA
-echo "buffer_range: DC sweep to 500 uA"
-reset
-save $nodes
-dc vscale 0.5 1 0.001
-if $sim_status > 0
-  echo "buffer_range: DC sweep to 500 uA did not converge, no figures"
-  quit
-end
-let last = length(v(vout)) - 1
-if last < points - 1
-  echo "buffer_range: DC sweep to 500 uA stopped early, no figures"
-  quit
-end
-let sense_n = v(xselect.sense_n)[last]
-let aux = v(vaux)[last]
-if sense_n > 0.1 * aux & sense_n < 0.9 * aux
-  echo "buffer_range: selector undecided, no figures"
-  quit
-end
-let gate_500u_v = v(gate)[last]
-let vout_500u_v = v(vout)[last]
-set gate_500u_v = "$&gate_500u_v"
-set vout_500u_v = "$&vout_500u_v"
-
-* Take the load off
-* The selector's hysteresis is a fold that no DC sweep crosses, and at light load at ff and
-* 70 C the pass leakage lifts VOUT past the selector's threshold. Where VOUT is the higher
-* supply, the selector is therefore seeded on VOUT with the cell 0.1 V low, where no other
-* solution is near, and the cell is raised back once the load is off.
-echo "buffer_range: DC sweep to zero load"
-setplot $vin_plot
-let last = length(v(vout)) - 1
-let index = 1
-foreach node $nodes
-  let value = v($node)[last]
-  alterparam guess$&index = $&value
-  let index = index + 1
-end
-alterparam iload = 0
-if $vout_start > $vbat_start
-  alterparam guess1 = $vout_start
-  alterparam guess2 = 0
-  alterparam guess3 = $vout_start
-  alterparam guess4 = 0
-  alterparam guess5 = $vout_start
-  alterparam guess6 = 0
-  alterparam guess7 = $vout_start
-  alterparam guess8 = $vout_start
-  alterparam guess9 = 0
-  let cell_guess = $vbat_start - 0.1
-  alterparam guess16 = $&cell_guess
-  alterparam celldrop = 0.1
-end
-reset
-save $nodes
-dc vscale 0.5 1 0.001
-if $sim_status > 0
-  echo "buffer_range: DC sweep to zero load did not converge, no figures"
-  quit
-end
-let last = length(v(vout)) - 1
-if last < points - 1
-  echo "buffer_range: DC sweep to zero load stopped early, no figures"
-  quit
-end
-if $vout_start > $vbat_start
-  let index = 1
-  foreach node $nodes
-    let value = v($node)[last]
-    alterparam guess$&index = $&value
-    let index = index + 1
+* Bring up the cell and the reference with VIN off
+* Newton fails from a cold start once the reference and the selector are in the loop, so the
+* DC sweeps start from this state. bias_ok rises within 0.5 ms at ss and 0 C. Every
+* net is saved for the nodesets, and only the last 0.1 ms is kept. The options hold in this
+* pass only, because every source reloads the deck.
+if $cold = 0
+  echo "buffer_range: cell up with VIN off, no operating point taken"
+  option method=gear chgtol=1e-16 trtol=1
+  save allv
+  tran 10u 1m 0.9m 20u uic
+  let last = length(time) - 1
+  if time[last] < 0.999m
+    echo "buffer_range: cell-up transient stopped early, no figures"
+    quit
   end
-  reset
-  save $nodes
-  let cell_low = @vbattery[dc]
-  set cell_low = "$&cell_low"
-  dc vbattery $cell_low $cell_high 0.0002
+  if v(bias_ok)[last] < 0.5
+    echo "buffer_range: reference still off after the cell-up transient, no figures"
+    quit
+  end
+  set filetype=binary
+  write cell_up.raw
+  shell python3 $ROOT/benches/settle_nodeset.py cell_up.raw run.sp cell_up.sp stage=cell_up
+  source cell_up.sp
+  quit
+end
+
+* Raise VIN at 1 uA
+if $cell_up = 0
+  echo "buffer_range: DC sweep of VIN at 1 uA"
+  save allv
+  dc vscale 0 1 0.004
   if $sim_status > 0
-    echo "buffer_range: DC sweep of the cell did not converge, no figures"
+    echo "buffer_range: DC sweep of VIN did not converge, no figures"
     quit
   end
-  let last = length(v(vout)) - 1
-  if last < points - 1
-    echo "buffer_range: DC sweep of the cell stopped early, no figures"
+  if length(v(vout)) < 251
+    echo "buffer_range: DC sweep of VIN stopped early, no figures"
     quit
   end
-  alterparam celldrop = 0
-end
-let sense_n = v(xselect.sense_n)[last]
-let aux = v(vaux)[last]
-if sense_n > 0.1 * aux & sense_n < 0.9 * aux
-  echo "buffer_range: selector undecided, no figures"
+  set filetype=binary
+  write light.raw
+  * point 250 is the 1 uA state
+  let cell_high = v(vout)[250] gt v(vbat)[250]
+  set cell_high = "$&cell_high"
+
+  * Sweep again to 500 uA
+  echo "buffer_range: DC sweep to 500 uA"
+  alter vloadlevel dc = 5e-4
+  save v(vout) v(gate) v(vaux) v(xselect.sense_n)
+  dc vscale 0 2 0.004
+  if $sim_status > 0
+    echo "buffer_range: DC sweep to 500 uA did not converge, no figures"
+    quit
+  end
+  if length(v(vout)) < 501
+    echo "buffer_range: DC sweep to 500 uA stopped early, no figures"
+    quit
+  end
+  * point 500 is the 500 uA state
+  let sense_n = v(xselect.sense_n)[500]
+  let aux = v(vaux)[500]
+  if sense_n > 0.1 * aux & sense_n < 0.9 * aux
+    echo "buffer_range: selector undecided, no figures"
+    quit
+  end
+  let gate_500u_v = v(gate)[500]
+  let vout_500u_v = v(vout)[500]
+  set gate_500u_v = "$&gate_500u_v"
+  set vout_500u_v = "$&vout_500u_v"
+
+  * Decide how the load comes off the 1 uA state
+  * The selector's hysteresis is a fold that no DC sweep crosses, and at light load at ff and
+  * 70 C the pass leakage lifts VOUT past the selector's threshold. Where VOUT is the higher
+  * supply, the selector is therefore first moved onto VOUT in a transient with the cell
+  * 0.1 V low, where no other solution is near, and the sweep raises the cell back.
+  if $cell_high > 0
+    shell python3 $ROOT/benches/settle_nodeset.py light.raw run.sp flip.sp stage=flip
+    source flip.sp
+  else
+    shell python3 $ROOT/benches/settle_nodeset.py light.raw run.sp light.sp stage=light
+    source light.sp
+  end
   quit
 end
-echo "buffer_range: DC sweeps converged"
-let top_gap_mv = 1e3 * (v(vin)[last] - v(gate)[last])
-echo "gate_500u_v = $gate_500u_v"
-echo "vout_500u_v = $vout_500u_v"
-echo "top_gap_mv = $&top_gap_mv"
+
+* Move the selector onto VOUT at 1 uA
+* The transient's operating point takes the DC values, so each source is held at the 1 uA
+* state first. Without reltol=1e-4 the step stalls at VIN as the cell falls.
+if $flip = 0
+  echo "buffer_range: selector moved onto VOUT with the cell 0.1 V low"
+  let cell = @vbattery[dc]
+  alter vscale dc = 1
+  alter @vscale[pwl] = [ 0 1 1 1 ]
+  alter @vbattery[pwl] = [ 0 $&cell 1 $&cell ]
+  alter @vdrop[pwl] = [ 0 0 10u 0.1 ]
+  option method=gear reltol=1e-4 chgtol=1e-16 trtol=1 noinit
+  save allv
+  tran 10u 0.2m 0.1m 20u
+  if $sim_status > 0
+    echo "buffer_range: selector transient or its operating point did not converge, no figures"
+    quit
+  end
+  let last = length(time) - 1
+  if time[last] < 0.199m
+    echo "buffer_range: selector transient stopped early, no figures"
+    quit
+  end
+  set cell_drop = 0.1
+  set filetype=binary
+  write flip.raw
+  shell python3 $ROOT/benches/settle_nodeset.py flip.raw run.sp light.sp stage=light
+  source light.sp
+  quit
+end
+
+* Take the load off and raise the cell back
+if $light = 0
+  echo "buffer_range: DC sweep to zero load"
+  if $?cell_drop
+    alter vdrop dc = $cell_drop
+  end
+  save v(vin) v(gate) v(vaux) v(xselect.sense_n)
+  dc vscale 1 3 0.004
+  if $sim_status > 0
+    echo "buffer_range: DC sweep to zero load did not converge, no figures"
+    quit
+  end
+  if length(v(gate)) < 501
+    echo "buffer_range: DC sweep to zero load stopped early, no figures"
+    quit
+  end
+  let sense_n = v(xselect.sense_n)[500]
+  let aux = v(vaux)[500]
+  if sense_n > 0.1 * aux & sense_n < 0.9 * aux
+    echo "buffer_range: selector undecided, no figures"
+    quit
+  end
+  echo "buffer_range: DC sweeps converged"
+  let top_gap_mv = 1e3 * (v(vin)[500] - v(gate)[500])
+  echo "gate_500u_v = $gate_500u_v"
+  echo "vout_500u_v = $vout_500u_v"
+  echo "top_gap_mv = $&top_gap_mv"
+end
 .endc
 .end

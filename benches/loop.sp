@@ -7,15 +7,20 @@
 .include ../cells/pass_stage.spice
 .include ../cells/fb_divider.spice
 .include ../cells/ov_clamp.spice
-.options num_threads=1 gmin=1e-15 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
+.options num_threads=1 gmin=1e-15 abstol=1e-14
 
 .param vdd=1.2 vbat=1.0 iload=1e-5
 
+* Walk the bench through its states
+* vscale drives the DC sweep. VIN rises from 0 to 1, the load goes from 1 uA to 10 uA from
+* 1 to 2 and on to loadlevel from 2 to 3. Its DC value is the last state, and a transient
+* holds it at zero with VIN off.
+.func part(x) {min(max(x, 0), 1)}
+.func blend(low, high, x) {low * (1 - part(x)) * (1 - part(x)) + high * part(x) * part(x)}
+vscale scale 0 dc 3 pwl(0 0 1 0)
+
 * Feed VIN and the backup cell
-* vscale drives the DC sweeps. VIN rises over its first half and the load moves over its
-* second. The transient holds VIN off and ramps the cell.
-vscale scale 0 dc 1 pwl(0 0 1 0)
-bsupply supply 0 v = {vdd} * min(2 * v(scale), 1)
+bsupply supply 0 v = {vdd} * part(v(scale))
 rsupply supply vin 10
 vbattery battery 0 dc {vbat} pwl(0 0 10u {vbat})
 rbattery battery vbat 10
@@ -45,22 +50,82 @@ resr nesr 0 20m
 
 * Hand the load over from 1 uA to the bench load
 * The load holds 1 uA while VIN rises, because at zero load the pass leakage at ff and 70 C
-* lifts VOUT past the selector's threshold. It then blends quadratically into loadlevel, so
-* that it never steps up from zero, where a few tenths of a microampere move the gate by
-* 0.2 V. It fades out below 0.1 V so that no operating point has VOUT below ground.
-.func share(x) {max(2 * x - 1, 0)}
+* lifts VOUT past the selector's threshold. Each step blends in quadratically, so that the
+* load never steps up from zero, where a few tenths of a microampere move the gate by 0.2 V.
+* It fades out below 0.1 V so that no operating point has VOUT below ground.
 vloadlevel loadlevel 0 {iload}
-bload vout 0 i = (1e-6 * (1 - share(v(scale))) * (1 - share(v(scale))) +
-+ v(loadlevel) * share(v(scale)) * share(v(scale))) * tanh(max(v(vout), 0) / 0.05)
+bload vout 0 i = blend(blend(1e-6, 1e-5, v(scale) - 1), v(loadlevel), v(scale) - 2)
++ * tanh(max(v(vout), 0) / 0.05)
 
 .control
 optran 1 1 1 0 0 0
-let points = 1001
 
-if $?swept
+* Tell the passes apart
+* Each pass writes its last point as nodesets into a copy of this deck and sources it. The
+* copy sets stage in a control section of its own, and every pass quits once its copy
+* returns, so that no pass runs on into a later block.
+if $?stage
+  echo "loop: stage $stage"
+else
+  set stage = cold
+end
+strcmp cold "$stage" "cold"
+strcmp cell_up "$stage" "cell_up"
+strcmp swept "$stage" "swept"
 
-  * Solve the operating point at the row load from the last sweep point
-  * A failed operating point ends ngspice here, so no figure follows it.
+* Bring up the cell and the reference with VIN off
+* Newton fails from a cold start once the reference and the selector are in the loop, so the
+* DC sweep starts from this state. bias_ok rises within 0.5 ms at ss and 0 C. Every
+* net is saved for the nodesets, and only the last 0.1 ms is kept. The options hold in this
+* pass only, because every source reloads the deck.
+if $cold = 0
+  echo "loop: cell up with VIN off, no operating point taken"
+  option method=gear chgtol=1e-16 trtol=1
+  save allv
+  tran 10u 1m 0.9m 20u uic
+  let last = length(time) - 1
+  if time[last] < 0.999m
+    echo "loop: cell-up transient stopped early, no figures"
+    quit
+  end
+  if v(bias_ok)[last] < 0.5
+    echo "loop: reference still off after the cell-up transient, no figures"
+    quit
+  end
+  set filetype=binary
+  write cell_up.raw
+  shell python3 $ROOT/benches/settle_nodeset.py cell_up.raw run.sp cell_up.sp stage=cell_up
+  source cell_up.sp
+  quit
+end
+
+* Raise VIN, then the load to 10 uA and to the row load
+if $cell_up = 0
+  let row_load = @vloadlevel[dc]
+  echo "loop: DC sweep of VIN and the load to $&row_load A"
+  save allv
+  dc vscale 0 3 0.004
+  if $sim_status > 0
+    echo "loop: DC sweep did not converge, no figures"
+    quit
+  end
+  if length(v(vout)) < 751
+    echo "loop: DC sweep stopped early, no figures"
+    quit
+  end
+  set filetype=binary
+  write swept.raw
+  * point 500 is scale 2, the 10 uA state
+  let vout_10u = v(vout)[500]
+  set vout_10u = "$&vout_10u"
+  shell python3 $ROOT/benches/settle_nodeset.py swept.raw run.sp swept.sp stage=swept
+  source swept.sp
+  quit
+end
+
+* Solve the operating point at the row load from the last sweep point
+* A failed operating point ends ngspice here, so no figure follows it.
+if $swept = 0
   echo "loop: operating point at the row load"
   save v(vout) v(vfb) v(vfbamp) v(bias_ok) v(vaux) v(xselect.sense_n) v(loadlevel) i(vcharge)
   set strict_errorhandling
@@ -117,73 +182,6 @@ if $?swept
       let pm_deg = 180 + phase_at_ugf
       echo "pm_deg = $&pm_deg"
     end
-  end
-
-else
-  if $?cell_up
-
-    * Raise VIN at 1 uA, then the load to 10 uA
-    * Each sweep starts from the nodesets of the cell-up state.
-    let row_load = @vloadlevel[dc]
-    set row_load = "$&row_load"
-    echo "loop: row load $row_load A"
-    echo "loop: DC sweep of VIN and the load to 10 uA"
-    alterparam iload = 1e-5
-    reset
-    save v(vout)
-    dc vscale 0 1 0.001
-    if $sim_status > 0
-      echo "loop: DC sweep to 10 uA did not converge, no figures"
-      quit
-    end
-    let last = length(v(vout)) - 1
-    if last < points - 1
-      echo "loop: DC sweep to 10 uA stopped early, no figures"
-      quit
-    end
-    let vout_10u = v(vout)[last]
-    set vout_10u = "$&vout_10u"
-
-    * Sweep again to the row load
-    echo "loop: DC sweep of VIN and the load to the row load"
-    alterparam iload = $row_load
-    reset
-    save allv
-    dc vscale 0 1 0.001
-    if $sim_status > 0
-      echo "loop: DC sweep to the row load did not converge, no figures"
-      quit
-    end
-    let last = length(v(vout)) - 1
-    if last < points - 1
-      echo "loop: DC sweep to the row load stopped early, no figures"
-      quit
-    end
-
-    * Rerun the deck from the last sweep point
-    set filetype=binary
-    write swept.raw
-    shell python3 $ROOT/benches/settle_nodeset.py swept.raw run.sp swept.sp swept
-    source swept.sp
-
-  else
-
-    * Bring up the cell and the reference with VIN off
-    * Newton fails from a cold start once the reference and the selector are in the loop, so
-    * the DC sweeps start from this state. Only the last 0.1 ms is kept.
-    echo "loop: cell up with VIN off, no operating point taken"
-    save allv
-    tran 1u 2m 1.9m uic
-    let last = length(time) - 1
-    if time[last] < 1.999m
-      echo "loop: cell-up transient stopped early, no figures"
-      quit
-    end
-    set filetype=binary
-    write cell_up.raw
-    shell python3 $ROOT/benches/settle_nodeset.py cell_up.raw run.sp cell_up.sp cell_up
-    source cell_up.sp
-
   end
 end
 .endc

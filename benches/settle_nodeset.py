@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Settled-state nodesets for a DC operating point"""
 
+import math
 import sys
-
-import numpy as np
+from array import array
 
 
 class RawError(Exception):
@@ -50,13 +50,17 @@ def read_last_point(path):
     payload = data[marker + len(b"Binary:\n"):]
     if len(payload) % 8:
         raise RawError(f"{path} is cut off inside a value")
-    values = np.frombuffer(payload, dtype="<f8")
-    if points < 1 or values.size != count * points:
-        raise RawError(f"{path} holds {values.size} values, not {count} x {points}")
+    values = array("d")
+    values.frombytes(payload)
+    if sys.byteorder != "little":
+        values.byteswap()
+    if points < 1 or len(values) != count * points:
+        raise RawError(f"{path} holds {len(values)} values, not {count} x {points}")
     last = values[-count:]
-    if not np.all(np.isfinite(last)):
+    if not all(math.isfinite(value) for value in last):
         raise RawError(f"{path} holds a value that is not finite")
-    return {name: (kind, value) for name, kind, value in zip(names, kinds, last)}
+    # The first vector is the plot's scale (time, or the swept source), never a net
+    return {name: (kind, value) for name, kind, value in zip(names[1:], kinds[1:], last[1:])}
 
 
 def node_voltages(point):

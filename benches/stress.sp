@@ -34,7 +34,27 @@ resr nesr 0 20m
 
 .control
 optran 1 1 1 0 0 0
-save v(vaux) v(nbias) v(vfb) v(vout) v(vref) v(xamp.bleed1) v(xamp.bleed2) v(xamp.bleed3) v(xamp.bleed4) v(xamp.bleed5) v(xamp.bleed6) v(xamp.bleed7) v(xamp.cascmid) v(xamp.fixlow) v(xamp.fixmid) v(xamp.fold1) v(xamp.fold2) v(xamp.limit) v(xamp.nrep) v(xamp.out) v(xamp.repmid) v(xamp.tail) v(xclamp.mid1) v(xclamp.mid2) v(xclamp.mid3) v(xclamp.out) v(xclamp.sense) v(xclamp.tail)
+
+* List the LV devices on VIN's side
+* ptat_ref, vref_gen and supply_select are not listed, because every terminal of theirs sits on
+* VAUX, VOUT or VBAT, which stay below 1.1 V (vaux_max_v and vout_max_v below).
+set lv_nmos = ( xamp.xrepdiode xamp.xfixtop xamp.xfixbot xamp.xrepcopy xamp.xcasclow
++ xamp.xsinkfix1 xamp.xsinkrep1 xamp.xsinkfix2 xamp.xsinkrep2 xamp.xbleed1 xamp.xbleed2
++ xamp.xbleed3 xamp.xbleed4 xamp.xbleed5 xamp.xbleed6 xamp.xbleed7 xamp.xbleed8 xamp.xlimit
++ xclamp.xtail1 xclamp.xtail2 xclamp.xtail3 xclamp.xtail4 )
+set lv_pmos = ( xamp.xinref xamp.xinfb xclamp.xmirdiode xclamp.xmirout )
+
+* Save the devices' own terminal voltages
+* PSP reports vgs and vds from the terminal that acts as the source, so the gate-drain
+* voltage is vgs - vds.
+save v(vaux) v(vout)
+foreach device $lv_nmos
+  save @n.{$device}.nsg13_lv_nmos[vgs] @n.{$device}.nsg13_lv_nmos[vds]
+end
+foreach device $lv_pmos
+  save @n.{$device}.nsg13_lv_pmos[vgs] @n.{$device}.nsg13_lv_pmos[vds]
+end
+
 tran 10u 8m
 if $sim_status > 0
   echo "stress: transient or its operating point did not converge, no figures"
@@ -42,119 +62,24 @@ if $sim_status > 0
 end
 echo "stress: operating point converged"
 
-* Take the largest terminal voltages of every LV device on VIN's side
-* ptat_ref, vref_gen and supply_select are not listed, because every terminal of theirs sits on
-* VAUX, VOUT or VBAT, which stay below 1.1 V (vaux_max_v and vout_max_v below).
-let vgs = vector(26)
-let vgd = vector(26)
-let vds = vector(26)
-* xamp.xrepdiode
-let vgs[0] = vecmax(abs(v(xamp.nrep)))
-let vgd[0] = vecmax(abs(v(xamp.nrep) - v(xamp.nrep)))
-let vds[0] = vecmax(abs(v(xamp.nrep)))
-* xamp.xfixtop
-let vgs[1] = vecmax(abs(v(nbias) - v(xamp.fixlow)))
-let vgd[1] = vecmax(abs(v(nbias) - v(xamp.fixmid)))
-let vds[1] = vecmax(abs(v(xamp.fixmid) - v(xamp.fixlow)))
-* xamp.xfixbot
-let vgs[2] = vecmax(abs(v(nbias)))
-let vgd[2] = vecmax(abs(v(nbias) - v(xamp.fixlow)))
-let vds[2] = vecmax(abs(v(xamp.fixlow)))
-* xamp.xrepcopy
-let vgs[3] = vecmax(abs(v(xamp.nrep)))
-let vgd[3] = vecmax(abs(v(xamp.nrep) - v(xamp.repmid)))
-let vds[3] = vecmax(abs(v(xamp.repmid)))
-* xamp.xcasclow
-let vgs[4] = vecmax(abs(v(xamp.cascmid)))
-let vgd[4] = vecmax(abs(v(xamp.cascmid) - v(xamp.cascmid)))
-let vds[4] = vecmax(abs(v(xamp.cascmid)))
-* xamp.xinref
-let vgs[5] = vecmax(abs(v(vref) - v(xamp.tail)))
-let vgd[5] = vecmax(abs(v(vref) - v(xamp.fold1)))
-let vds[5] = vecmax(abs(v(xamp.fold1) - v(xamp.tail)))
-* xamp.xinfb
-let vgs[6] = vecmax(abs(v(vfb) - v(xamp.tail)))
-let vgd[6] = vecmax(abs(v(vfb) - v(xamp.fold2)))
-let vds[6] = vecmax(abs(v(xamp.fold2) - v(xamp.tail)))
-* xamp.xsinkfix1
-let vgs[7] = vecmax(abs(v(nbias)))
-let vgd[7] = vecmax(abs(v(nbias) - v(xamp.fold1)))
-let vds[7] = vecmax(abs(v(xamp.fold1)))
-* xamp.xsinkrep1
-let vgs[8] = vecmax(abs(v(xamp.nrep)))
-let vgd[8] = vecmax(abs(v(xamp.nrep) - v(xamp.fold1)))
-let vds[8] = vecmax(abs(v(xamp.fold1)))
-* xamp.xsinkfix2
-let vgs[9] = vecmax(abs(v(nbias)))
-let vgd[9] = vecmax(abs(v(nbias) - v(xamp.fold2)))
-let vds[9] = vecmax(abs(v(xamp.fold2)))
-* xamp.xsinkrep2
-let vgs[10] = vecmax(abs(v(xamp.nrep)))
-let vgd[10] = vecmax(abs(v(xamp.nrep) - v(xamp.fold2)))
-let vds[10] = vecmax(abs(v(xamp.fold2)))
-* xamp.xbleed1
-let vgs[11] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed1)))
-let vgd[11] = vecmax(abs(v(xamp.nrep) - v(xamp.out)))
-let vds[11] = vecmax(abs(v(xamp.out) - v(xamp.bleed1)))
-* xamp.xbleed2
-let vgs[12] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed2)))
-let vgd[12] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed1)))
-let vds[12] = vecmax(abs(v(xamp.bleed1) - v(xamp.bleed2)))
-* xamp.xbleed3
-let vgs[13] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed3)))
-let vgd[13] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed2)))
-let vds[13] = vecmax(abs(v(xamp.bleed2) - v(xamp.bleed3)))
-* xamp.xbleed4
-let vgs[14] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed4)))
-let vgd[14] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed3)))
-let vds[14] = vecmax(abs(v(xamp.bleed3) - v(xamp.bleed4)))
-* xamp.xbleed5
-let vgs[15] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed5)))
-let vgd[15] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed4)))
-let vds[15] = vecmax(abs(v(xamp.bleed4) - v(xamp.bleed5)))
-* xamp.xbleed6
-let vgs[16] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed6)))
-let vgd[16] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed5)))
-let vds[16] = vecmax(abs(v(xamp.bleed5) - v(xamp.bleed6)))
-* xamp.xbleed7
-let vgs[17] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed7)))
-let vgd[17] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed6)))
-let vds[17] = vecmax(abs(v(xamp.bleed6) - v(xamp.bleed7)))
-* xamp.xbleed8
-let vgs[18] = vecmax(abs(v(xamp.nrep)))
-let vgd[18] = vecmax(abs(v(xamp.nrep) - v(xamp.bleed7)))
-let vds[18] = vecmax(abs(v(xamp.bleed7)))
-* xamp.xlimit
-let vgs[19] = vecmax(abs(v(nbias)))
-let vgd[19] = vecmax(abs(v(nbias) - v(xamp.limit)))
-let vds[19] = vecmax(abs(v(xamp.limit)))
-* xclamp.xtail1
-let vgs[20] = vecmax(abs(v(nbias) - v(xclamp.mid1)))
-let vgd[20] = vecmax(abs(v(nbias) - v(xclamp.tail)))
-let vds[20] = vecmax(abs(v(xclamp.tail) - v(xclamp.mid1)))
-* xclamp.xtail2
-let vgs[21] = vecmax(abs(v(nbias) - v(xclamp.mid2)))
-let vgd[21] = vecmax(abs(v(nbias) - v(xclamp.mid1)))
-let vds[21] = vecmax(abs(v(xclamp.mid1) - v(xclamp.mid2)))
-* xclamp.xtail3
-let vgs[22] = vecmax(abs(v(nbias) - v(xclamp.mid3)))
-let vgd[22] = vecmax(abs(v(nbias) - v(xclamp.mid2)))
-let vds[22] = vecmax(abs(v(xclamp.mid2) - v(xclamp.mid3)))
-* xclamp.xtail4
-let vgs[23] = vecmax(abs(v(nbias)))
-let vgd[23] = vecmax(abs(v(nbias) - v(xclamp.mid3)))
-let vds[23] = vecmax(abs(v(xclamp.mid3)))
-* xclamp.xmirdiode
-let vgs[24] = vecmax(abs(v(xclamp.sense) - v(vout)))
-let vgd[24] = vecmax(abs(v(xclamp.sense) - v(xclamp.sense)))
-let vds[24] = vecmax(abs(v(xclamp.sense) - v(vout)))
-* xclamp.xmirout
-let vgs[25] = vecmax(abs(v(xclamp.sense) - v(vout)))
-let vgd[25] = vecmax(abs(v(xclamp.sense) - v(xclamp.out)))
-let vds[25] = vecmax(abs(v(xclamp.out) - v(vout)))
-let lv_vgs_max_v = vecmax(vgs)
-let lv_vgd_max_v = vecmax(vgd)
-let lv_vds_max_v = vecmax(vds)
+* Take the largest terminal voltages
+let lv_vgs_max_v = 0
+let lv_vgd_max_v = 0
+let lv_vds_max_v = 0
+foreach device $lv_nmos
+  let vgs = @n.{$device}.nsg13_lv_nmos[vgs]
+  let vds = @n.{$device}.nsg13_lv_nmos[vds]
+  let lv_vgs_max_v = max(lv_vgs_max_v, vecmax(abs(vgs)))
+  let lv_vgd_max_v = max(lv_vgd_max_v, vecmax(abs(vgs - vds)))
+  let lv_vds_max_v = max(lv_vds_max_v, vecmax(abs(vds)))
+end
+foreach device $lv_pmos
+  let vgs = @n.{$device}.nsg13_lv_pmos[vgs]
+  let vds = @n.{$device}.nsg13_lv_pmos[vds]
+  let lv_vgs_max_v = max(lv_vgs_max_v, vecmax(abs(vgs)))
+  let lv_vgd_max_v = max(lv_vgd_max_v, vecmax(abs(vgs - vds)))
+  let lv_vds_max_v = max(lv_vds_max_v, vecmax(abs(vds)))
+end
 let finish = time[length(time) - 1]
 let vaux_max_v = vecmax(v(vaux))
 let vout_max_v = vecmax(v(vout))

@@ -24,9 +24,11 @@ Start-up kick leaked into nbias
 
 Zero-current state survived in the whole macro
    With the capacitor kick alone, an operating point of the whole macro landed at 32 pA of bias.
-   A DC start-up (xm5 feeds nbias until a pbias copy lifts its gate) replaced it. The whole
-   macro still has a second operating point at 0.65 of the working bias (row
-   reference_zero_state, listed in signoff/pending).
+   A DC start-up (xm5 feeds nbias until a pbias copy lifts its gate) replaced it. The first cut
+   then recorded a second state at 0.65 of the working bias, but that figure came from an
+   operating point that ngspice reached through its transient fallback. With the core loop
+   broken at nbias, the refloop testbench finds exactly one crossing at every corner (see
+   Zero-current state below).
 
 Start-up kick too strong
    A 117 nA kick stopped the whole-macro ramp in ngspice. A 54 fF timing capacitor limits the
@@ -169,11 +171,107 @@ Solver stopped at every fast edge
    behind 10 ohm stalled the solver during the inrush.
 
 Operating points of the whole macro
-   The operating point of the whole macro fails to converge with VIN up, so the whole-macro
-   testbenches start from rest with ``uic`` and ramp the supplies, as a real power-up does.
-   In refstart, a PWL source kept its time-zero value of 0 V in the operating point, so the
-   zero-current operating point was first solved with the cell off (op_ratio 0.18). The source
-   is now held at the cell voltage for that operating point.
+   See Testbenches below. Transient testbenches start from rest with ``uic`` and ramp the
+   supplies, as a real power-up does, or from a preset made by a testbench source that lets go
+   after a few milliseconds.
+
+Testbenches
+-----------
+
+Each entry below was met while the testbenches were made trustworthy. Figures are from
+``signoff sim signoff/kusolar.toml BENCH --corner C`` on the schematic with wire loads, unless
+the entry names another run.
+
+Whole-macro operating point did not converge
+   From a cold start, Newton's first iterate is already NaN once the reference sits on the
+   selector's soft VAUX. Gmin stepping, source stepping and DC sweeps of the supplies all fail
+   at a fold: the bias_ok hysteresis near a cell voltage of 0.4 V, and the regulator lifting
+   VAUX through the selector near 0.25 V. Nodesets on the top-level nets alone, or on those of
+   any one cell, did not help, and neither did gshunt up to 1e-10 S. Newton converges in a few
+   iterations from a nodeset on every net taken from a settled power-up. The testbenches that
+   need an operating point now settle by a transient, write its last point, rerun themselves
+   with a nodeset on every net (benches/settle_nodeset.py) and solve the operating point with
+   the transient fallback switched off (``optran 1 1 1 0 0 0``). dcop shows it with VIN up at
+   every corner and in the dark at tt and ff, 70 C.
+
+Dark operating point at ss and 0 C
+   In the dark at ss and 0 C, Newton reaches a fixed point that agrees with the settled
+   transient to five digits but never passes ngspice's convergence test, and gmin and source
+   stepping fail after it. A settle of 300 ms, a smaller pivtol, gshunt from 1e-18 to 1e-16 S
+   and an abstol of 1e-12 A did not change that. Row dc_dark_operating_point stays open at
+   that corner.
+
+Zero load is no single DC state at ff and 70 C
+   At zero load the pass leakage lifts VOUT to the cell's level, where the selector's
+   hysteresis holds it undecided. dcop therefore loads VOUT with 10 uA while VIN is up. The
+   crossing testbench covers the selector at that point in a transient.
+
+A failed operating point voids every figure of its run
+   ngspice prints an error when an operating point fails, and signoff then drops every figure
+   of that run. refstart takes its zero-current operating points in a separate ngspice process,
+   which reports through a small control file, so that the start-up rows keep their figures.
+   A deck sets ``strict_errorhandling`` around each op, so that nothing after a failed op claims
+   convergence. String tests in ngspice's ``if`` read the words as vector names, so the decks
+   compare strings with ``strcmp``.
+
+Zero-current state
+   The zero-current check starts from a state in which a testbench resistor holds nbias at zero
+   for 2 ms (pbias at VAUX, VREF at zero, VOUT at 0.94 V with VIN up) and is then released.
+   From there Newton, gmin stepping and source stepping fail at every corner, with VIN up and in
+   the dark, so rows reference_zero_state and dark_zero_state have no figure. The refloop
+   testbench breaks the core loop at nbias with the start-up circuit in place and sweeps the
+   forced current from zero to past twice the working value. It finds one crossing at every
+   corner (3.09, 2.03 and 5.80 nA at tt, ss and 0 C, ff and 70 C), and below 0.9 of the working
+   current the returned current always exceeds the forced one. The sweep covers ptat_ref with
+   vref_gen. The whole macro with nbias forced to zero did not converge at its first point, so
+   a crossing caused by loads elsewhere in the macro is not excluded by a run.
+
+Test path loop without gain at ff and 70 C
+   The test path's loop, broken at the amplifier's sense input and read by double injection,
+   has 87.4 and 86.6 degrees at tt and at ss, 0 C. At ff and 70 C its gain is 0.96 at 1 Hz, so
+   it never crosses unity and has no phase margin, and the pad error rises to 1.39 percent. The
+   amplifier's output sits near its lower limit there, because nbias is only about 50 mV. Row
+   testpad_loop_margin stays open at that corner.
+
+Regulator benches lost their stand-ins
+   On the macro's own reference and selector, the loop testbench reads VREF at 0.501 V at ss,
+   0 C (0.474 V at tt), and the load error at 500 uA grows to -6.1 percent there, with the gate
+   at its 0.378 V floor (row loop_in_regulation). The gate still regulates 120 mV below VIN at
+   zero load at ff, 70 C (row buffer_top_gap). The phase margin stays between 88.6 and 113
+   degrees. VREF follows 0.44 of the amplifier input at 1 kHz and 500 uA, which gives the
+   phase lead above 100 uA.
+
+Zero-load settling
+   The first cut's quiescent figure subtracted 2.2 uA of charge, because 30 ms is far too short
+   for the loop at zero load. The pass gate's W/2000 pull-up carries only picoamperes there,
+   and the loop settles with a time constant of 0.2 to 0.5 s. The quiescent testbench now runs
+   1.6 s from rest and averages from 1.4 to 1.6 s, where the charge term is 2 percent of the
+   figure at tt.
+
+Dark testbench ran in the wrong state
+   The first cut's darkleak fell back to the transient operating point and ran at VOUT 0.26 V
+   instead of 0.57 V. An ``.ic`` on VOUT under ``uic`` leaves every other node at zero, and
+   ngspice stopped at the first timepoint. A testbench source now presets VOUT and VIN through
+   10 ohm and lets go at 2.1 ms.
+
+Selector flip is a solver hazard
+   While VOUT creeps towards VBAT plus 4 mV, the selector's sense node rises gradually and the
+   cell current grows from 59 to 326 nA, then peaks at 5 to 8 uA at the flip while VAUX sags
+   about 5 mV. ngspice's smallest step is 1e-11 of the largest, and the flip needs steps below
+   1e-15 s, so the crossing testbench keeps its largest step at 20 us. The quiescent run at ff,
+   70 C passes this flip with a 10 ms largest step and stopped with every other value tried.
+
+Wire loads
+----------
+
+Every net of every leaf cell carries a plain capacitor to ground, named ``cwire_`` and the net,
+written by tools/wire_load.py. The estimate is 1 fF for the contacts and vias of a net, 0.5 fF
+for each device terminal on it (gate, drain or source, and each end of a resistor or MIM
+capacitor) and 0.1 fF for each finger of a multi-finger device on it. Bulk and resistor body
+terminals carry no wire. The pass device's gate, for example, gets 32 fF and nbias in ptat_ref
+6.8 fF. A cell's ports get their share inside the cell, so a top-level net sums the shares of
+the cells it joins. A drawn block drops these capacitors with its schematic. A unit test fails
+when a cell's section no longer matches its devices.
 
 Run time
 --------

@@ -207,3 +207,105 @@ were simulated on the blocks.
      - none
      - None needed.
      - testpad testbench (row testpad_current).
+
+Review of the testbenches
+-------------------------
+
+The first cut's testbenches were reviewed by reading their decks and logs and by running them at
+single corners. Each finding below is a case in which a figure, met or not, could not be
+trusted. The fix changes the testbench, never the circuit, and the rows it feeds are judged at
+every corner. Figures are from ``signoff sim signoff/kusolar.toml BENCH --corner C`` on the
+schematic with wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - monitor, testpad, refstart, tester and darkleak took their operating point from ngspice's
+       transient fallback. At ss, 0 C the reference carried 14.8 nA in it against 2.0 nA
+       settled, and darkleak ran at VOUT 0.26 V instead of 0.57 V.
+     - high
+     - No testbench takes a transient fallback (``optran 1 1 1 0 0 0``). An operating point
+       is solved by Newton from a nodeset on every net of a settled transient
+       (benches/settle_nodeset.py). Transients start from rest or from a released preset.
+     - dcop (rows dc_operating_point, dc_dark_operating_point; the dark case at ss, 0 C is
+       open); testpad; darkleak; no run log holds "Transient op started".
+   * - T2
+     - The zero-current check was seeded from the working state, so Newton returned it whatever
+       else exists.
+     - high
+     - Started from a state settled with nbias held at zero (pbias at VAUX, VREF at zero), in a
+       separate ngspice process. The core loop is also broken at nbias and swept in DC.
+     - refstart (rows reference_zero_state, dark_zero_state, both without a figure because the
+       operating point does not converge); refloop (rows reference_crossings and
+       reference_no_deficit, one crossing at every corner).
+   * - T3
+     - loop, amp_pole, divider_ac, buffer_range, zeroload, stress and dimlight used an ideal
+       0.475 V VREF and an ideal 3 nA bias.
+     - high
+     - Rebuilt on ptat_ref, vref_gen and supply_select placed as in the macro, loop broken at
+       VFB. dimlight runs on the whole macro with the load on the cell. Each linearisation
+       point prints the current still charging the output capacitor and gives no figure above
+       5 percent of the load.
+     - Rows phase_margin, amp_pole, divider_phase, loop_in_regulation, buffer_top_gap,
+       zero_load, the stress rows, vaux_stress and dim_light_charging.
+   * - T4
+     - The test path's copy loop and the overvoltage clamp's loop had no stability row.
+     - medium
+     - The test path brings its loop node out as a port pair, broken in testpad and read by
+       double injection. zeroload breaks the clamp's input while it sinks 100 nA.
+     - Rows testpad_loop_margin (open at ff, 70 C, where the loop gain is 0.96) and
+       clamp_loop_margin.
+   * - T5
+     - Quiescent power subtracted 2223 nA still charging the 10 uF, and at ff, 70 C the run
+       stopped at 111 ms.
+     - high
+     - 1.6 s from rest, averaged over the last 0.2 s, with the charge term printed and no
+       figure above 5 percent.
+     - Rows quiescent_power and quiescent_current_hot.
+   * - T6
+     - The backup cell's current in the fall-back state had no row, and VOUT near VBAT was
+       not tested.
+     - medium
+     - darkleak prints the macro's own draw from the cell. A crossing testbench moves VOUT
+       through VBAT at every corner in both directions.
+     - Rows fallback_cell_current, crossing_vaux_gap, crossing_switches_up and
+       crossing_switches_down.
+   * - T7
+     - At ss, 0 C and VIN 1.1 V the regulation and monitor windows read the start-up.
+     - medium
+     - Measured once VOUT has settled, with the drift printed, and start-up at 1.1 V is a row.
+     - Rows vout_10ua, connect_ratio, release_ratio, regulation_settled, monitor_settled and
+       startup_low_supply.
+   * - T8
+     - dark_no_reconnect watched READY for 40 ms, in which VOUT moves by about a millivolt.
+     - medium
+     - The net current into VOUT in the dark at ff, 70 C is a row of its own.
+     - Row dark_vout_current.
+   * - T9
+     - READY leaves its rails at the connect and release edges, and VLOAD falls far below VOUT
+       before the release.
+     - low
+     - Both are printed by the system testbench.
+     - Rows ready_rails and release_switch_drop.
+   * - T10
+     - The schematics had no wire capacitance.
+     - medium
+     - A plain capacitor on every net of every leaf cell, written by tools/wire_load.py.
+     - Every row; unit test of the wire-load sections.
+   * - T11
+     - The spec check took 92 CPU-minutes, about 46 minutes on 2 cores.
+     - medium
+     - Shorter windows and preset starts, with no corner or sample dropped.
+     - CPU time of each testbench in doc/design_notes.rst (Run time).
+   * - T12
+     - The README's first command needs numpy and matplotlib, which only .ci/run installed.
+     - low
+     - ``make`` and ``make test`` install requirements.txt first.
+     - .ci/run, which calls ``make test`` alone.

@@ -64,6 +64,12 @@ def test_missing_truncated_and_non_finite_raw_fail(tmp_path):
         settle_nodeset.read_last_point(raw)
 
 
+def test_sweep_scale_is_no_net(tmp_path):
+    raw = tmp_path / "sweep.raw"
+    write_raw(raw, ["v-sweep", "v(a)"], ["voltage", "voltage"], [[0.0, 0.1], [1.0, 0.3]])
+    assert settle_nodeset.node_voltages(settle_nodeset.read_last_point(raw)) == {"a": 0.3}
+
+
 def test_raw_without_voltages_fails(tmp_path):
     raw = tmp_path / "currents.raw"
     write_raw(raw, ["time", "i(v1)"], ["time", "current"], [[0, 1e-9]])
