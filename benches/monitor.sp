@@ -7,18 +7,32 @@ kusolar monitor thresholds testbench
 .param lag=0
 .csparam lag_run = {lag}
 
+* Wait for VOUT to settle
+* At VIN 1.1 V and ss, 0 C the regulator starts slowly and a high sample settles within
+* 20 mV of dropout, which takes about 45 ms after VIN reaches 1.1 V. At 1.2 V and above
+* one sample at ff, 70 C still moved 1.2 mV from 25 to 30 ms, so the window starts at
+* 35 ms there.
+.param settled={vdd < 1.15 ? 60m : 35m}
+.param cut_time={settled + 5m}
+.csparam window_start = {settled}
+.csparam window_end = {cut_time}
+.csparam finish_fast = {cut_time + 12m}
+
 * Fit the backup cell, then light the cells
 * VIN waits until the reference and bias_ok are up, because ramping both supplies
-* together costs twice the timepoints at power-up.
+* together costs twice the timepoints at power-up. It then rises from 0.6 V at 50 mV/ms,
+* the rate of the 500 uA discharge, so that VOUT follows it through the connect level
+* wherever the regulator already works in dropout there (ff, 70 C). Elsewhere the
+* regulator starts near 1 V and charges VOUT through the connect level at its own rate.
 vbattery battery 0 pwl(0 0 1m {vbat})
 rbattery battery vbat 10
-vsupply supply 0 pwl(0 0 1.5m 0 1.6m {vdd})
+vsupply supply 0 pwl(0 0 1.5m 0 1.6m 0.6 11.6m 1.1 12.6m {vdd})
 
-* Cut the harvest at 55 ms, then light it again at 67 ms and cut it at 80 ms
+* Cut the harvest, light it again 12 ms later and cut it once more 13 ms after that
 * The source resistance rises smoothly to about 1 Tohm over 0.5 ms, so that
 * VIN floats like a dark cell instead of pulling VOUT down through the pass
 * device, and the solver sees no step.
-vcut cut 0 pwl(0 0 55m 0 55.5m 1 67m 1 67.5m 0 80m 0 80.5m 1)
+vcut cut 0 pwl(0 0 {cut_time} 0 {cut_time + 0.5m} 1 {cut_time + 12m} 1 {cut_time + 12.5m} 0 {cut_time + 25m} 0 {cut_time + 25.5m} 1)
 rharvest supply vin r = {10*exp(25*v(cut))}
 
 * Hold VIN on the cell capacitance
@@ -36,8 +50,8 @@ cload vload 0 10n
 * below that. The slow one is 500 uA down to 1.26 VREF, 5 percent above the release
 * level, and 20 uA (2 mV/ms) below, so that the release level is reached slowly at
 * every corner. The load fades out below 0.1 V so that it cannot pull VOUT below ground.
-vfast fast 0 pwl(0 0 55.5m 0 55.501m 1 67m 1 67.001m 0)
-vslow slow 0 pwl(0 0 80.5m 0 80.501m 1)
+vfast fast 0 pwl(0 0 {cut_time + 0.5m} 0 {cut_time + 0.501m} 1 {cut_time + 12m} 1 {cut_time + 12.001m} 0)
+vslow slow 0 pwl(0 0 {cut_time + 25.5m} 0 {cut_time + 25.501m} 1)
 bload vout 0 i = tanh(max(v(vout), 0) / 50m) * (10u
 + + v(fast) * 490u * 0.5 * (1 + tanh((v(vout) - 1.1 * v(xdut.vref)) / 5m))
 + + v(slow) * (10u + 480u * 0.5 * (1 + tanh((v(vout) - 1.26 * v(xdut.vref)) / 5m))))
@@ -58,26 +72,28 @@ xdut vin vbat vout vload ready test ipad vpad 0 kusolar
 save v(vout) v(ready)
 
 * Power up through the connect level, settle at 10 uA and discharge at 500 uA
-* VOUT needs about 45 ms to settle at ss, 0 C and VIN 1.1 V for a high sample.
-let finish = 67m + lag_run * 43m
+let finish = finish_fast + lag_run * 43m
 if lag_run > 0.5
   echo "monitor: power-up, 500 uA discharge, recharge and slow discharge"
 else
   echo "monitor: power-up and 500 uA discharge"
 end
-tran 100u $&finish uic
+* The step is held to 30 us, and to 10 us with the slow discharge. At 50 us three runs
+* in ten at ff, 70 C stopped with 'timestep too small' where VOUT crosses VBAT or at the
+* release, and at 30 us the slow release at ss, 0 C stopped likewise.
+let step = 30u - lag_run * 20u
+tran $&step $&finish uic
 
-* Read the regulated value and its drift
-meas tran vreg avg v(vout) from=50m to=55m
-meas tran vreg_start find v(vout) at=50m
-meas tran vreg_end find v(vout) at=55m
-let vreg_drift_mv = 1e3 * (vreg_end - vreg_start)
+* Read the regulated value and how far it still moves in the window
+meas tran vreg avg v(vout) from=$&window_start to=$&window_end
+meas tran vreg_pp pp v(vout) from=$&window_start to=$&window_end
+let vreg_window_pp_mv = 1e3 * vreg_pp
 echo "vreg_v = $&vreg"
-echo "vreg_drift_mv = $&vreg_drift_mv"
+echo "vreg_window_pp_mv = $&vreg_window_pp_mv"
 
 * Read the connect level on the rise and the release level on the fast discharge
-meas tran vconnect find v(vout) when v(ready)=0.5 rise=1 from=1.5m to=55m
-meas tran vrelease find v(vout) when v(ready)=0.5 fall=1 from=55m to=67m
+meas tran vconnect find v(vout) when v(ready)=0.5 rise=1 from=1.5m to=$&window_end
+meas tran vrelease find v(vout) when v(ready)=0.5 fall=1 from=$&window_end to=$&finish_fast
 let connect_ratio = vconnect / vreg
 let release_ratio = vrelease / vreg
 echo "connect_ratio = $&connect_ratio"
@@ -85,8 +101,9 @@ echo "release_ratio = $&release_ratio"
 
 * Read the release level on the slow discharge
 if lag_run > 0.5
-  meas tran vreconnect find v(vout) when v(ready)=0.5 rise=1 from=67m to=80m
-  meas tran vrelease_slow find v(vout) when v(ready)=0.5 fall=1 from=80m
+  let slow_start = finish_fast + 13m
+  meas tran vreconnect find v(vout) when v(ready)=0.5 rise=1 from=$&finish_fast to=$&slow_start
+  meas tran vrelease_slow find v(vout) when v(ready)=0.5 fall=1 from=$&slow_start
   let release_slow_ratio = vrelease_slow / vreg
   let release_lag_pct = 100 * (release_slow_ratio - release_ratio) / release_slow_ratio
   echo "release_slow_ratio = $&release_slow_ratio"

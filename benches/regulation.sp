@@ -1,6 +1,14 @@
 kusolar regulation testbench
 .include ../cells/kusolar.spice
 
+* Wait for VOUT to settle
+* At VIN 1.1 V and ss, 0 C the regulator starts slowly and a high sample settles within
+* 20 mV of dropout, which takes about 45 ms. At 1.2 V and above every sample that does not
+* limit-cycle moved under 1 mV from 20 to 25 ms.
+.param settled={vdd < 1.15 ? 50m : 20m}
+.csparam window_start = {settled}
+.csparam window_end = {settled + 5m}
+
 * Fit the backup cell, then light the cells
 * VIN waits until the reference and bias_ok are up, because ramping both supplies
 * together costs twice the timepoints at power-up.
@@ -32,16 +40,15 @@ xdut vin vbat vout vload ready test ipad vpad 0 kusolar
 save v(vout)
 
 * Power up and hold 10 uA until VOUT has settled
-* At ss, 0 C and VIN 1.1 V a high sample needs about 45 ms, because the regulator starts
-* slowly there and settles slowly within 20 mV of dropout.
-echo "regulation: power-up at 10 uA, window 50 to 55 ms"
-tran 100u 55m uic
+* The step is held to 50 us. At 100 us about one run in ten stopped with 'timestep too
+* small' at a latch or supply handover.
+echo "regulation: power-up at 10 uA, then a 5 ms window"
+tran 50u $&window_end uic
 
-* Read VOUT and its drift over the window
-meas tran vout_v avg v(vout) from=50m to=55m
-meas tran vout_start find v(vout) at=50m
-meas tran vout_end find v(vout) at=55m
-let vout_drift_mv = 1e3 * (vout_end - vout_start)
-echo "vout_drift_mv = $&vout_drift_mv"
+* Read VOUT and how far it still moves in the window
+meas tran vout_v avg v(vout) from=$&window_start to=$&window_end
+meas tran vout_pp pp v(vout) from=$&window_start to=$&window_end
+let vout_window_pp_mv = 1e3 * vout_pp
+echo "vout_window_pp_mv = $&vout_window_pp_mv"
 .endc
 .end

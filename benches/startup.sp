@@ -32,8 +32,10 @@ save v(vout)
 * Power up and wait for VOUT to settle
 * The final value is read 33 to 38 ms after the ramp, because at VIN 1.1 V the
 * regulator still creeps towards it 20 ms after the ramp at ss and 0 C.
+* The step is held to 50 us. At 100 us the run at ff, 70 C and VIN 1.1 V stopped with
+* 'timestep too small' at a latch or supply handover.
 echo "startup: VIN ramp at 2 ms, final value from 35 to 40 ms"
-tran 100u 40m uic
+tran 50u 40m uic
 
 * Read the final value and its drift
 meas tran vout_final avg v(vout) from=35m to=40m

@@ -1,18 +1,35 @@
 kusolar tester threshold recovery testbench
 .include ../cells/kusolar.spice
 
+* Wait for VOUT to settle
+* At VIN 1.1 V and ss, 0 C the regulator starts slowly and a high sample settles within
+* 20 mV of dropout, which takes about 45 ms after VIN reaches 1.1 V. At 1.2 V and above
+* one sample at ff, 70 C still moved 1.2 mV from 25 to 30 ms, so the window starts at
+* 35 ms there.
+.param settled={vdd < 1.15 ? 60m : 35m}
+.param cut_time={settled + 5m}
+.param test_time={cut_time + 12m}
+.csparam window_start = {settled}
+.csparam window_end = {cut_time}
+.csparam sweep_start = {test_time}
+.csparam sweep_top = {test_time + 9m}
+.csparam finish = {test_time + 15m}
+
 * Fit the backup cell, then light the cells
 * VIN waits until the reference and bias_ok are up, because ramping both supplies
-* together costs twice the timepoints at power-up.
+* together costs twice the timepoints at power-up. It then rises from 0.6 V at 50 mV/ms,
+* the rate of the 500 uA discharge, so that VOUT follows it through the connect level
+* wherever the regulator already works in dropout there (ff, 70 C). Elsewhere the
+* regulator starts near 1 V and charges VOUT through the connect level at its own rate.
 vbattery battery 0 pwl(0 0 1m {vbat})
 rbattery battery vbat 10
-vsupply supply 0 pwl(0 0 1.5m 0 1.6m {vdd})
+vsupply supply 0 pwl(0 0 1.5m 0 1.6m 0.6 11.6m 1.1 12.6m {vdd})
 
-* Cut the harvest at 55 ms
+* Cut the harvest
 * The source resistance rises smoothly to about 1 Tohm over 0.5 ms, so that
 * VIN floats like a dark cell instead of pulling VOUT down through the pass
 * device, and the solver sees no step.
-vcut cut 0 pwl(0 0 55m 0 55.5m 1)
+vcut cut 0 pwl(0 0 {cut_time} 0 {cut_time + 0.5m} 1)
 rharvest supply vin r = {10*exp(25*v(cut))}
 
 * Hold VIN on the cell capacitance
@@ -27,16 +44,17 @@ cload vload 0 10n
 
 * Draw 10 uA, then discharge at 500 uA down to 1.1 VREF
 * The load fades out below 0.1 V so that it cannot pull VOUT below ground.
-vfast fast 0 pwl(0 0 55.5m 0 55.501m 1)
+vfast fast 0 pwl(0 0 {cut_time + 0.5m} 0 {cut_time + 0.501m} 1)
 bload vout 0 i = tanh(max(v(vout), 0) / 50m) * (10u
 + + v(fast) * 490u * 0.5 * (1 + tanh((v(vout) - 1.1 * v(xdut.vref)) / 5m)))
 
 * Drive the tester pins
 * VPAD crosses each threshold at 50 mV/ms, the rate of the 500 uA discharge,
 * so that comparator delay and ladder lag affect the release readings alike.
-vtestdrive testdrive 0 pwl(0 0 67m 0 67.01m {vbat})
+vtestdrive testdrive 0 pwl(0 0 {test_time} 0 {test_time + 10u} {vbat})
 rtest testdrive test 1k
-vpaddrive paddrive 0 pwl(0 0 67.5m 0 68.5m 0.6 75.5m 0.95 76.5m 0.75 81.5m 0.5)
+vpaddrive paddrive 0 pwl(0 0 {test_time + 0.5m} 0 {test_time + 1.5m} 0.6 {test_time + 8.5m} 0.95
++ {test_time + 9.5m} 0.75 {test_time + 14.5m} 0.5)
 rpad paddrive vpad 1k
 vipad padsupply 0 0.6
 ripad padsupply ipad 100
@@ -51,29 +69,29 @@ xdut vin vbat vout vload ready test ipad vpad 0 kusolar
 save v(vout) v(ready) v(vpad)
 
 * Power up, settle, discharge, then sweep VPAD with TEST high
-* VOUT needs about 45 ms to settle at ss, 0 C and VIN 1.1 V for a high sample.
 echo "tester: power-up and 500 uA discharge, then VPAD sweep with TEST high"
-tran 100u 82m uic
+* The step is held to 30 us. At 50 us three runs in ten at ff, 70 C stopped with
+* 'timestep too small' where VOUT crosses VBAT or at the release.
+tran 30u $&finish uic
 
-* Read the regulated value and its drift
-meas tran vreg avg v(vout) from=50m to=55m
-meas tran vreg_start find v(vout) at=50m
-meas tran vreg_end find v(vout) at=55m
-let vreg_drift_mv = 1e3 * (vreg_end - vreg_start)
+* Read the regulated value and how far it still moves in the window
+meas tran vreg avg v(vout) from=$&window_start to=$&window_end
+meas tran vreg_pp pp v(vout) from=$&window_start to=$&window_end
+let vreg_window_pp_mv = 1e3 * vreg_pp
 echo "vreg_v = $&vreg"
-echo "vreg_drift_mv = $&vreg_drift_mv"
+echo "vreg_window_pp_mv = $&vreg_window_pp_mv"
 
 * Read the normal thresholds
-meas tran vconnect find v(vout) when v(ready)=0.5 rise=1 from=1.5m to=55m
-meas tran vrelease find v(vout) when v(ready)=0.5 fall=1 from=55m to=67m
+meas tran vconnect find v(vout) when v(ready)=0.5 rise=1 from=1.5m to=$&window_end
+meas tran vrelease find v(vout) when v(ready)=0.5 fall=1 from=$&window_end to=$&sweep_start
 let connect_ratio = vconnect / vreg
 let release_ratio = vrelease / vreg
 echo "connect_ratio = $&connect_ratio"
 echo "release_ratio = $&release_ratio"
 
 * Read the thresholds from the pad
-meas tran pad_connect find v(vpad) when v(ready)=0.5 rise=1 from=67m
-meas tran pad_release find v(vpad) when v(ready)=0.5 fall=1 from=76m
+meas tran pad_connect find v(vpad) when v(ready)=0.5 rise=1 from=$&sweep_start to=$&sweep_top
+meas tran pad_release find v(vpad) when v(ready)=0.5 fall=1 from=$&sweep_top
 let pad_connect_ratio = pad_connect / vreg
 let pad_release_ratio = pad_release / vreg
 echo "pad_connect_ratio = $&pad_connect_ratio"

@@ -241,6 +241,26 @@ Regulator benches lost their stand-ins
    degrees. VREF follows 0.44 of the amplifier input at 1 kHz and 500 uA, which gives the
    phase lead above 100 uA.
 
+Regulator benches need a DC sweep
+   A direct operating point from the cell-up state fails at tt and at ff, 70 C. The regulator
+   testbenches therefore settle the cell-up state by a 1 ms transient, sweep VIN and then the
+   load in DC from its nodesets, and solve the final operating point from the sweep's last
+   point. Where VOUT sits above VBAT at light load (ff, 70 C), a short transient first lowers
+   the cell by 0.1 V so that the selector decides, and the sweep raises it back. A step of
+   0.004 of the sweep works at every corner, and the next coarser one failed at ff, 70 C.
+   reltol=1e-4, which the transients need, broke the sweep at ss, 0 C, so each pass sets its own
+   options.
+
+Charge check compared with the wrong number
+   A line such as ``let charging = charge_na > 5`` in ngspice's control language redirects
+   output to a file named 5 instead of comparing. The regulator testbenches compare with
+   ``gt``.
+
+Amplifier pole at ss and 0 C is read at low gain
+   At 500 uA and ss, 0 C the gain from VFB to the gate is only 2.6 dB at low frequency, because
+   the gate is at its floor and VOUT is 6 percent low, so the 1225 krad/s of row amp_pole there
+   is the pole of a stage with almost no gain.
+
 Zero-load settling
    The first cut's quiescent figure subtracted 2.2 uA of charge, because 30 ms is far too short
    for the loop at zero load. The pass gate's W/2000 pull-up carries only picoamperes there,
