@@ -296,7 +296,16 @@ when a cell's section no longer matches its devices.
 Run time
 --------
 
-In the ``.ci/run`` of commit 0ad8c2b on this machine's 8 cores, the spec check of ``signoff run``
-took 479 s and the whole of ``.ci/run`` about 12 minutes. The monitor testbench makes 33 of the
-140 runs (ten mismatch samples at each corner), regulation 30 and settle 18. The CPU time of each
-run was not recorded.
+The CPU time of one run of each testbench, from ``/usr/bin/time`` around ``signoff sim`` at
+tt, ss and 0 C, ff and 70 C, in seconds: quiescent 24, 17 (stopped) and 27; darkleak 20 to
+24, 19 and 15; dimlight 12 to 18, 14 to 23 and 10 to 18 per preset; crossing 34, 34 and 32;
+loop 9 to 12 per load; amp_pole 10, 9 and 8; divider_ac 9, 9 and 8; buffer_range 13, 11
+and 14; zeroload 13, 12 and 15; stress 9, 9 and 11; refstart 71, 65 and 88 (most of it in the
+two zero-state operating points that fail); dcop 39, 58 and 36; testpad about 45; refloop
+about 3. The monitor testbench took 20 CPU-minutes for its 33 runs in one run of the
+testbench's rows. A whole ``signoff run`` of this state has not been timed yet, so the
+60 CPU-minute aim is not shown met.
+
+Whole-macro transients still stop now and then with "timestep too small" at vbat, at the
+selector's flip or a latch edge (seen in single samples of regulation, monitor, startup at
+1.1 V and ff, 70 C, and line at ff, 70 C). Such a run gives no figure, and its rows stay open.

@@ -25,10 +25,15 @@ production tester can read the bias and the thresholds.
 
 ## Results
 
-The figures below come from one run of `.ci/run` (which calls `signoff run
-signoff/kusolar.toml`) on a clean clone of commit 0ad8c2b, on the schematic with junction areas
-from the PDK's models and no extracted layout. tt is 1.2 V and 27 C, ss_cold 1.1 V and 0 C,
-ff_hot 1.8 V and 70 C, with the backup cell at 1.0 V. Rows marked open are in signoff/pending.
+The table below still holds the figures of one run of `.ci/run` on a clean clone of commit 0ad8c2b
+(the first cut). The testbenches have since been rebuilt (doc/design_review.rst, Review of the
+testbenches): operating points are now true DC solutions, the regulator testbenches run on the
+macro's own reference and selector, and quiescent figures come from a settled state. Several
+first-cut figures, such as the 84.3 nW of quiescent power, are therefore superseded, and the
+figures of the rebuilt testbenches named in doc/design_notes.rst come from single-testbench runs.
+The table has not been redrawn from a whole `signoff run` yet. tt is 1.2 V and 27 C, ss_cold
+1.1 V and 0 C, ff_hot 1.8 V and 70 C, with the backup cell at 1.0 V. Rows marked open are in
+signoff/pending.
 
 | Row | Limit | tt | Worst of three corners | State |
 |---|---|---|---|---|
@@ -87,7 +92,8 @@ items:
 
     make test
 
-`.ci/run` installs the Python packages of requirements.txt and calls `make test`.
+Both commands first install the Python packages of requirements.txt, and `.ci/run` calls
+`make test`.
 
 ## Tools
 
