@@ -9,7 +9,7 @@ DEPS := build/python-deps.stamp
 # Keep matplotlib's cache out of HOME, which may be empty
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all system test unit signoff deps clean
+.PHONY: all system test unit signoff deps dark-start clean
 
 all: system
 
@@ -25,6 +25,10 @@ $(DEPS): requirements.txt
 system: $(DEPS)
 	$(SIGNOFF) sim signoff/kusolar.toml system --corner tt
 	$(PYTHON) benches/plot_system.py $(SYSTEM_RUN)/system.txt doc/system_tt.png
+
+# Write the dark start state after any change to a cell
+dark-start: $(DEPS)
+	$(PYTHON) benches/dark_start.py build/dark_start benches/dark_start.inc
 
 test: unit signoff
 

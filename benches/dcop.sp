@@ -38,9 +38,11 @@ xdut vin vbat vout vload ready test ipad vpad 0 kusolar
 if $?dc_pass
 
   * Solve the DC operating point from the settled state, with no transient fallback
+  * This pass runs as a separate ngspice process, so that a failed operating point
+  * leaves only its own figures unmeasured. It reports through dc_result.cir.
   echo "dcop: DC operating point, $dc_pass"
-  * A failed operating point ends ngspice here, so no figure follows it.
-  save v(vout) v(xdut.vaux) v(ready) @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
+  * A failed operating point ends this process here, so no result is written.
+  save v(vout) v(xdut.vaux) @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
   strcmp not_dark "$dc_pass" "dark"
   if $not_dark = 0
     alterparam vinset=0
@@ -53,25 +55,15 @@ if $?dc_pass
   unset strict_errorhandling
   echo "dcop: operating point converged"
   let bias = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
-  if $not_dark ne 0
-    let match = 100 * (bias - $bias_up_text) / $bias_up_text
-    let vout_v = v(vout)
-    let vaux_v = v(xdut.vaux)
-    let bias_na = 1e9 * bias
-    echo "vout_v = $&vout_v"
-    echo "vaux_v = $&vaux_v"
-    echo "bias_na = $&bias_na"
-    echo "bias_match_pct = $&match"
-  else
-    let match = 100 * (bias - $bias_dark_text) / $bias_dark_text
-    let vout_dark_v = v(vout)
-    let vaux_dark_v = v(xdut.vaux)
-    let bias_dark_na = 1e9 * bias
-    echo "vout_dark_v = $&vout_dark_v"
-    echo "vaux_dark_v = $&vaux_dark_v"
-    echo "bias_dark_na = $&bias_dark_na"
-    echo "dark_bias_match_pct = $&match"
-  end
+  let vout_volts = v(vout)
+  let vaux_volts = v(xdut.vaux)
+  echo "* operating point result" > dc_result.cir
+  echo ".control" >> dc_result.cir
+  echo "set bias_$dc_pass = $&bias" >> dc_result.cir
+  echo "set vout_$dc_pass = $&vout_volts" >> dc_result.cir
+  echo "set vaux_$dc_pass = $&vaux_volts" >> dc_result.cir
+  echo ".endc" >> dc_result.cir
+  quit
 
 else
 
@@ -108,9 +100,43 @@ else
   write settle_dark.raw
   shell python3 $ROOT/benches/settle_nodeset.py settle_dark.raw run.sp settled_dark.sp dc_pass=dark
 
-  * Solve both operating points from their nodesets
-  source settled_up.sp
-  source settled_dark.sp
+  * Solve both operating points from their nodesets, each in its own process
+  echo "* no operating point result" > dc_result.cir
+  shell ngspice -b -o settled_up.log settled_up.sp
+  shell mv dc_result.cir dc_up.cir
+  echo "* no operating point result" > dc_result.cir
+  shell ngspice -b -o settled_dark.log settled_dark.sp
+  shell mv dc_result.cir dc_dark.cir
+  source dc_up.cir
+  source dc_dark.cir
+
+  * Compare each operating point with its settled transient
+  if $?bias_up
+    let bias = $bias_up
+    let match = 100 * (bias - $bias_up_text) / $bias_up_text
+    let vout_v = $vout_up
+    let vaux_v = $vaux_up
+    let bias_na = 1e9 * bias
+    echo "vout_v = $&vout_v"
+    echo "vaux_v = $&vaux_v"
+    echo "bias_na = $&bias_na"
+    echo "bias_match_pct = $&match"
+  else
+    echo "dcop: no DC operating point with VIN up (settled_up.log)"
+  end
+  if $?bias_dark
+    let bias = $bias_dark
+    let match = 100 * (bias - $bias_dark_text) / $bias_dark_text
+    let vout_dark_v = $vout_dark
+    let vaux_dark_v = $vaux_dark
+    let bias_dark_na = 1e9 * bias
+    echo "vout_dark_v = $&vout_dark_v"
+    echo "vaux_dark_v = $&vaux_dark_v"
+    echo "bias_dark_na = $&bias_dark_na"
+    echo "dark_bias_match_pct = $&match"
+  else
+    echo "dcop: no DC operating point in the dark (settled_dark.log)"
+  end
 
 end
 .endc

@@ -10,23 +10,22 @@ kusolar monitor thresholds testbench
 * Wait for VOUT to settle
 * At VIN 1.1 V and ss, 0 C the regulator starts slowly and a high sample settles within
 * 20 mV of dropout, which takes about 45 ms after VIN reaches 1.1 V. At 1.2 V and above
-* one sample at ff, 70 C still moved 1.2 mV from 25 to 30 ms, so the window starts at
-* 35 ms there.
-.param settled={vdd < 1.15 ? 60m : 35m}
+* one sample at ff, 70 C still moved 1.2 mV from 23.5 to 28.5 ms, so the window starts at
+* 33.5 ms there.
+.param settled={vdd < 1.15 ? 58.5m : 33.5m}
 .param cut_time={settled + 5m}
 .csparam window_start = {settled}
 .csparam window_end = {cut_time}
 .csparam finish_fast = {cut_time + 12m}
 
-* Fit the backup cell, then light the cells
-* VIN waits until the reference and bias_ok are up, because ramping both supplies
-* together costs twice the timepoints at power-up. It then rises from 0.6 V at 50 mV/ms,
-* the rate of the 500 uA discharge, so that VOUT follows it through the connect level
-* wherever the regulator already works in dropout there (ff, 70 C). Elsewhere the
-* regulator starts near 1 V and charges VOUT through the connect level at its own rate.
-vbattery battery 0 pwl(0 0 1m {vbat})
+* Light the cells with the backup cell fitted
+* VIN rises from 0.6 V at 50 mV/ms, the rate of the 500 uA discharge, so that VOUT
+* follows it through the connect level wherever the regulator already works in dropout
+* there (ff, 70 C). Elsewhere the regulator starts near 1 V and charges VOUT through the
+* connect level at its own rate.
+vbattery battery 0 {vbat}
 rbattery battery vbat 10
-vsupply supply 0 pwl(0 0 1.5m 0 1.6m 0.6 11.6m 1.1 12.6m {vdd})
+vsupply supply 0 pwl(0 0 0.1m 0.6 10.1m 1.1 11.1m {vdd})
 
 * Cut the harvest, light it again 12 ms later and cut it once more 13 ms after that
 * The source resistance rises smoothly to about 1 Tohm over 0.5 ms, so that
@@ -63,26 +62,37 @@ vipad padsupply 0 0.6
 ripad padsupply ipad 100
 
 xdut vin vbat vout vload ready test ipad vpad 0 kusolar
+.include $ROOT/benches/dark_start.inc
 
 * Tighten the step control
 * At the default trtol and abstol the solver stalls with 'timestep too small'
 * when the latch flips.
 .options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 .control
-save v(vout) v(ready)
+save v(vout) v(ready) v(xdut.bias_ok) v(xdut.q)
 
-* Power up through the connect level, settle at 10 uA and discharge at 500 uA
+* Start from the dark state, rise through the connect level, settle and discharge
 let finish = finish_fast + lag_run * 43m
 if lag_run > 0.5
-  echo "monitor: power-up, 500 uA discharge, recharge and slow discharge"
+  echo "monitor: VIN up from the dark start, 500 uA discharge, recharge and slow discharge"
 else
-  echo "monitor: power-up and 500 uA discharge"
+  echo "monitor: VIN up from the dark start and 500 uA discharge"
 end
 * The step is held to 30 us, and to 10 us with the slow discharge. At 50 us three runs
 * in ten at ff, 70 C stopped with 'timestep too small' where VOUT crosses VBAT or at the
-* release, and at 30 us the slow release at ss, 0 C stopped likewise.
+* release, and at 30 us the slow release at ss, 0 C stopped likewise. A failed operating
+* point or a stopped run ends ngspice here, so no figure follows it.
 let step = 30u - lag_run * 20u
-tran $&step $&finish uic
+optran 1 1 1 0 0 0
+set strict_errorhandling
+tran $&step $&finish
+unset strict_errorhandling
+echo "monitor: dark start operating point converged"
+let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
+if start_ok = 0
+  echo "monitor: dark start in the wrong state, no figures"
+  quit
+end
 
 * Read the regulated value and how far it still moves in the window
 meas tran vreg avg v(vout) from=$&window_start to=$&window_end
@@ -92,7 +102,7 @@ echo "vreg_v = $&vreg"
 echo "vreg_window_pp_mv = $&vreg_window_pp_mv"
 
 * Read the connect level on the rise and the release level on the fast discharge
-meas tran vconnect find v(vout) when v(ready)=0.5 rise=1 from=1.5m to=$&window_end
+meas tran vconnect find v(vout) when v(ready)=0.5 rise=1 from=0 to=$&window_end
 meas tran vrelease find v(vout) when v(ready)=0.5 fall=1 from=$&window_end to=$&finish_fast
 let connect_ratio = vconnect / vreg
 let release_ratio = vrelease / vreg

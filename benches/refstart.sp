@@ -41,7 +41,7 @@ if $?zero_pass
 
   * Solve the DC operating point from the settled zero-current state
   * This pass runs as a separate ngspice process, so that a failed operating
-  * point leaves only this run without figures. It reports through zero.cir.
+  * point leaves only this run without figures. It reports through zero_result.cir.
   echo "refstart: DC operating point from the zero-current state ($zero_pass)"
   save @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
   * A failed operating point ends this process here, so no result is written.
@@ -51,10 +51,10 @@ if $?zero_pass
   unset strict_errorhandling
   echo "refstart: operating point converged"
   let bias_zero = @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
-  echo "* zero-state result" > $zero_pass.cir
-  echo ".control" >> $zero_pass.cir
-  echo "set $zero_pass = $&bias_zero" >> $zero_pass.cir
-  echo ".endc" >> $zero_pass.cir
+  echo "* zero-state result" > zero_result.cir
+  echo ".control" >> zero_result.cir
+  echo "set $zero_pass = $&bias_zero" >> zero_result.cir
+  echo ".endc" >> zero_result.cir
   quit
 
 else
@@ -62,7 +62,7 @@ else
   * Ramp the cell with VIN up and vout at zero
   echo "refstart: cell ramp with VIN up, vout at zero"
   save v(cell) v(supplyref) v(vbat) v(vout) v(vload) v(ready) v(xdut.bias_ok) @n.xdut.xref.xm1.nsg13_lv_nmos[ids]
-  tran 1u 1.2m uic
+  tran 1u 1.2m 0 5u uic
   let last = length(time) - 1
   if time[last] < 1.199m
     echo "refstart: first ramp stopped early, no figures"
@@ -99,7 +99,7 @@ else
   reset
   alter vin dc = 0
   alter @vbat[pwl] = [ 0 0 10u $cell_text ]
-  tran 1u 1.2m uic
+  tran 1u 1.2m 0 5u uic
   let last = length(time) - 1
   if time[last] < 1.199m
     echo "refstart: second ramp stopped early, no figures"
@@ -125,9 +125,10 @@ else
   tran 1u 2m 1.99m 20u uic
   set filetype=binary
   write zero_up.raw
-  echo "* no zero-state result" > zero_up.cir
+  echo "* no zero-state result" > zero_result.cir
   shell python3 $ROOT/benches/settle_nodeset.py zero_up.raw run.sp zero_up.sp zero_pass=zero_up
   shell ngspice -b -o zero_up.log zero_up.sp
+  shell mv zero_result.cir zero_up.cir
 
   * Settle the zero-current state in the dark
   echo "refstart: zero-current state with VIN at zero, nbias held at zero"
@@ -140,9 +141,10 @@ else
   tran 1u 2m 1.99m 20u uic
   set filetype=binary
   write zero_dark.raw
-  echo "* no zero-state result" > zero_dark.cir
+  echo "* no zero-state result" > zero_result.cir
   shell python3 $ROOT/benches/settle_nodeset.py zero_dark.raw run.sp zero_dark.sp zero_pass=zero_dark
   shell ngspice -b -o zero_dark.log zero_dark.sp
+  shell mv zero_result.cir zero_dark.cir
 
   * Compare both zero-state solutions with the settled bias
   source zero_up.cir

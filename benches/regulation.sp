@@ -4,17 +4,15 @@ kusolar regulation testbench
 * Wait for VOUT to settle
 * At VIN 1.1 V and ss, 0 C the regulator starts slowly and a high sample settles within
 * 20 mV of dropout, which takes about 45 ms. At 1.2 V and above every sample that does not
-* limit-cycle moved under 1 mV from 20 to 25 ms.
-.param settled={vdd < 1.15 ? 50m : 20m}
+* limit-cycle moved under 1 mV from 18.5 to 23.5 ms.
+.param settled={vdd < 1.15 ? 48.5m : 18.5m}
 .csparam window_start = {settled}
 .csparam window_end = {settled + 5m}
 
-* Fit the backup cell, then light the cells
-* VIN waits until the reference and bias_ok are up, because ramping both supplies
-* together costs twice the timepoints at power-up.
-vbattery battery 0 pwl(0 0 1m {vbat})
+* Light the cells with the backup cell fitted
+vbattery battery 0 {vbat}
 rbattery battery vbat 10
-vsupply supply 0 pwl(0 0 1.5m 0 1.6m {vdd})
+vsupply supply 0 pwl(0 0 0.1m {vdd})
 rsupply supply vin 10
 cvin vin 0 5n
 
@@ -31,19 +29,30 @@ rpad vpad 0 1k
 ripad ipad 0 1meg
 
 xdut vin vbat vout vload ready test ipad vpad 0 kusolar
+.include $ROOT/benches/dark_start.inc
 
 * Tighten the step control
 * At the default trtol and abstol the solver stalls with 'timestep too small'
 * when the latch flips.
 .options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 .control
-save v(vout)
+save v(vout) v(xdut.bias_ok) v(xdut.q)
 
-* Power up and hold 10 uA until VOUT has settled
+* Start from the dark state and hold 10 uA until VOUT has settled
 * The step is held to 50 us. At 100 us about one run in ten stopped with 'timestep too
-* small' at a latch or supply handover.
-echo "regulation: power-up at 10 uA, then a 5 ms window"
-tran 50u $&window_end uic
+* small' at a latch or supply handover. A failed operating point or a stopped run ends
+* ngspice here, so no figure follows it.
+echo "regulation: VIN up from the dark start at 10 uA, then a 5 ms window"
+optran 1 1 1 0 0 0
+set strict_errorhandling
+tran 50u $&window_end
+unset strict_errorhandling
+echo "regulation: dark start operating point converged"
+let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
+if start_ok = 0
+  echo "regulation: dark start in the wrong state, no figures"
+  quit
+end
 
 * Read VOUT and how far it still moves in the window
 meas tran vout_v avg v(vout) from=$&window_start to=$&window_end

@@ -3,12 +3,10 @@ kusolar settling testbench
 
 .param iload=1e-4
 
-* Fit the backup cell, then light the cells
-* VIN waits until the reference and bias_ok are up, because ramping both supplies
-* together costs twice the timepoints at power-up.
-vbattery battery 0 pwl(0 0 1m {vbat})
+* Light the cells with the backup cell fitted
+vbattery battery 0 {vbat}
 rbattery battery vbat 10
-vsupply supply 0 pwl(0 0 1.5m 0 1.6m {vdd})
+vsupply supply 0 pwl(0 0 0.1m {vdd})
 rsupply supply vin 10
 cvin vin 0 5n
 
@@ -25,21 +23,32 @@ rpad vpad 0 1k
 ripad ipad 0 1meg
 
 xdut vin vbat vout vload ready test ipad vpad 0 kusolar
+.include $ROOT/benches/dark_start.inc
 
 * Tighten the step control
 * At the default trtol and abstol the solver stalls with 'timestep too small'
 * when the latch flips.
 .options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 .control
-save v(vout) v(xdut.gate)
+save v(vout) v(xdut.gate) v(xdut.bias_ok) v(xdut.q)
 
-* Power up, settle for 10 ms after the VIN ramp and watch VOUT and the pass gate for 4 ms
+* Start from the dark state, settle for 10 ms after VIN and watch VOUT and the gate for 4 ms
 * A 20 us step still resolves a limit cycle of a few kHz, above the loop's crossover
-* at 500 uA.
-echo "settle: VIN ramp at 1.5 ms, window 11.5 to 15.5 ms"
-tran 20u 15.5m uic
-meas tran vout_pp pp v(vout) from=11.5m to=15.5m
-meas tran gate_pp pp v(xdut.gate) from=11.5m to=15.5m
+* at 500 uA. A failed operating point or a stopped run ends ngspice here, so no figure
+* follows it.
+echo "settle: VIN up from the dark start, window 10 to 14 ms"
+optran 1 1 1 0 0 0
+set strict_errorhandling
+tran 20u 14m
+unset strict_errorhandling
+echo "settle: dark start operating point converged"
+let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
+if start_ok = 0
+  echo "settle: dark start in the wrong state, no figures"
+  quit
+end
+meas tran vout_pp pp v(vout) from=10m to=14m
+meas tran gate_pp pp v(xdut.gate) from=10m to=14m
 let vout_pp_mv = 1e3 * vout_pp
 let gate_pp_mv = 1e3 * gate_pp
 echo "vout_pp_mv = $&vout_pp_mv"

@@ -4,9 +4,9 @@ kusolar tester threshold recovery testbench
 * Wait for VOUT to settle
 * At VIN 1.1 V and ss, 0 C the regulator starts slowly and a high sample settles within
 * 20 mV of dropout, which takes about 45 ms after VIN reaches 1.1 V. At 1.2 V and above
-* one sample at ff, 70 C still moved 1.2 mV from 25 to 30 ms, so the window starts at
-* 35 ms there.
-.param settled={vdd < 1.15 ? 60m : 35m}
+* one sample at ff, 70 C still moved 1.2 mV from 23.5 to 28.5 ms, so the window starts at
+* 33.5 ms there.
+.param settled={vdd < 1.15 ? 58.5m : 33.5m}
 .param cut_time={settled + 5m}
 .param test_time={cut_time + 12m}
 .csparam window_start = {settled}
@@ -15,15 +15,14 @@ kusolar tester threshold recovery testbench
 .csparam sweep_top = {test_time + 9m}
 .csparam finish = {test_time + 15m}
 
-* Fit the backup cell, then light the cells
-* VIN waits until the reference and bias_ok are up, because ramping both supplies
-* together costs twice the timepoints at power-up. It then rises from 0.6 V at 50 mV/ms,
-* the rate of the 500 uA discharge, so that VOUT follows it through the connect level
-* wherever the regulator already works in dropout there (ff, 70 C). Elsewhere the
-* regulator starts near 1 V and charges VOUT through the connect level at its own rate.
-vbattery battery 0 pwl(0 0 1m {vbat})
+* Light the cells with the backup cell fitted
+* VIN rises from 0.6 V at 50 mV/ms, the rate of the 500 uA discharge, so that VOUT
+* follows it through the connect level wherever the regulator already works in dropout
+* there (ff, 70 C). Elsewhere the regulator starts near 1 V and charges VOUT through the
+* connect level at its own rate.
+vbattery battery 0 {vbat}
 rbattery battery vbat 10
-vsupply supply 0 pwl(0 0 1.5m 0 1.6m 0.6 11.6m 1.1 12.6m {vdd})
+vsupply supply 0 pwl(0 0 0.1m 0.6 10.1m 1.1 11.1m {vdd})
 
 * Cut the harvest
 * The source resistance rises smoothly to about 1 Tohm over 0.5 ms, so that
@@ -60,19 +59,30 @@ vipad padsupply 0 0.6
 ripad padsupply ipad 100
 
 xdut vin vbat vout vload ready test ipad vpad 0 kusolar
+.include $ROOT/benches/dark_start.inc
 
 * Tighten the step control
 * At the default trtol and abstol the solver stalls with 'timestep too small'
 * when the latch flips.
 .options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 .control
-save v(vout) v(ready) v(vpad)
+save v(vout) v(ready) v(vpad) v(xdut.bias_ok) v(xdut.q)
 
-* Power up, settle, discharge, then sweep VPAD with TEST high
-echo "tester: power-up and 500 uA discharge, then VPAD sweep with TEST high"
+* Start from the dark state, settle, discharge, then sweep VPAD with TEST high
+echo "tester: VIN up from the dark start and 500 uA discharge, then VPAD sweep with TEST high"
 * The step is held to 30 us. At 50 us three runs in ten at ff, 70 C stopped with
-* 'timestep too small' where VOUT crosses VBAT or at the release.
-tran 30u $&finish uic
+* 'timestep too small' where VOUT crosses VBAT or at the release. A failed operating
+* point or a stopped run ends ngspice here, so no figure follows it.
+optran 1 1 1 0 0 0
+set strict_errorhandling
+tran 30u $&finish
+unset strict_errorhandling
+echo "tester: dark start operating point converged"
+let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
+if start_ok = 0
+  echo "tester: dark start in the wrong state, no figures"
+  quit
+end
 
 * Read the regulated value and how far it still moves in the window
 meas tran vreg avg v(vout) from=$&window_start to=$&window_end
@@ -82,7 +92,7 @@ echo "vreg_v = $&vreg"
 echo "vreg_window_pp_mv = $&vreg_window_pp_mv"
 
 * Read the normal thresholds
-meas tran vconnect find v(vout) when v(ready)=0.5 rise=1 from=1.5m to=$&window_end
+meas tran vconnect find v(vout) when v(ready)=0.5 rise=1 from=0 to=$&window_end
 meas tran vrelease find v(vout) when v(ready)=0.5 fall=1 from=$&window_end to=$&sweep_start
 let connect_ratio = vconnect / vreg
 let release_ratio = vrelease / vreg

@@ -281,6 +281,42 @@ Selector flip is a solver hazard
    1e-15 s, so the crossing testbench keeps its largest step at 20 us. The quiescent run at ff,
    70 C passes this flip with a 10 ms largest step and stopped with every other value tried.
 
+Operating point results went to a file named after the wrong variable
+   ngspice reads ``$zero_pass.cir`` as the variable ``zero_pass.cir``, so the child processes of
+   refstart and dcop could never have written their result under the intended name, and a
+   converged operating point would have been reported as none. Each child now writes a fixed
+   file name, which the parent renames. Before, dcop solved both operating points in one
+   process, where the failed dark one at ss, 0 C voided the VIN-up figure too. It now runs
+   each in its own process.
+
+Power-up took a third of every whole-macro run
+   Fitting the backup cell from rest costs about 10 s of CPU in each run, mostly at two
+   events: the selector's devices on the cell side turning on near a cell voltage of 0.3 to
+   0.45 V, and the bias_ok edge near 0.86 V. Looser step control does not help there. At
+   trtol=7, with or without itl4=100 and at reltol up to 1e-3, the run stops with "timestep too
+   small" at vbat near 0.3 to 0.45 V, and it passes only with xcrossbat and xdrivebat of
+   supply_select removed. regulation, monitor, tester, settle, startup, droop and line
+   therefore start from the dark state instead, the DC operating point with the cell fitted,
+   VIN at zero and VOUT discharged. It is solved from the nodesets of benches/dark_start.inc,
+   which ``make dark-start`` writes from a 4 ms power-up at each corner with nominal matching,
+   and a unit test regenerates the table and fails when it no longer matches the cells. The
+   table picks each value by the kit's oxide factor of the corner, because the tt nodesets
+   failed for ss, 0 C sample 7 of monitor, which converges from the ss values. The operating
+   point takes about 1 s. Each testbench prints the convergence and checks that bias_ok is
+   high and the latch reset at time zero. Against the old power-up, VOUT at 10 uA moved by
+   under 0.1 mV in every tt sample and the limit cycles of samples 2 and 10 were unchanged
+   (regulation at tt).
+
+Start-up at 1.1 V and the tester's connect level moved with the dark start
+   From the settled dark state VOUT reaches 90 percent 10.08 ms after VIN ramps to 1.1 V at
+   ss, 0 C (row startup_low_supply, 9.95 ms from the old power-up, in which VIN rose before
+   the reference had settled there). The regulator also charges VOUT faster there, about
+   86 mV/ms through the connect level, and the threshold ladder's tap leads VOUT by about
+   1.5 percent at that slope (tap over VOUT 0.639 rising, against 0.636 at 19 ms). The
+   normal connect level then reads 0.795 of regulated VOUT against 0.812 from the slow pad
+   sweep, an error of 2.24 percent in row tester_ratios at ss, 0 C. Both rows stay open for
+   the regulator and monitor rework.
+
 Wire loads
 ----------
 
@@ -296,15 +332,34 @@ when a cell's section no longer matches its devices.
 Run time
 --------
 
-The CPU time of one run of each testbench, from ``/usr/bin/time`` around ``signoff sim`` at
-tt, ss and 0 C, ff and 70 C, in seconds: quiescent 24, 17 (stopped) and 27; darkleak 20 to
-24, 19 and 15; dimlight 12 to 18, 14 to 23 and 10 to 18 per preset; crossing 34, 34 and 32;
-loop 9 to 12 per load; amp_pole 10, 9 and 8; divider_ac 9, 9 and 8; buffer_range 13, 11
-and 14; zeroload 13, 12 and 15; stress 9, 9 and 11; refstart 71, 65 and 88 (most of it in the
-two zero-state operating points that fail); dcop 39, 58 and 36; testpad about 45; refloop
-about 3. The monitor testbench took 20 CPU-minutes for its 33 runs in one run of the
-testbench's rows. A whole ``signoff run`` of this state has not been timed yet, so the
-60 CPU-minute aim is not shown met.
+One whole ``signoff run signoff/kusolar.toml`` in the work tree on 8 cores, with wire loads and
+the dark start, took 425 s of wall time and 3130 s of user CPU time (52 CPU-minutes), so the
+60 CPU-minute aim is met. The first cut took 92. Each testbench's share, from the start and
+end times of its run folders in that run, in CPU-minutes with the mean per run:
+
+=============  =====  ===========  ==========
+Testbench      Runs   CPU-minutes  Per run, s
+=============  =====  ===========  ==========
+monitor        33     17.9         33
+regulation     30     8.2          16
+settle         18     3.9          13
+refstart       3      3.6          72
+system         3      2.7          54
+dimlight       9      2.5          17
+tester         3      2.0          41
+dcop           3      1.9          37
+crossing       3      1.8          36
+startup        6      1.5          15
+loop           12     1.4          7
+testpad        3      1.1          22
+quiescent      2      1.0          31
+the other 8    24     2.3
+=============  =====  ===========  ==========
+
+The monitor's three runs with the slow discharge take about 75 s each, because their step is
+held to 10 us. Before the dark start the same testbenches took 80 CPU-minutes. The two
+reference ramps of refstart now hold their step to 5 us instead of 1 us, which did not move
+t90 at tt.
 
 Whole-macro transients still stop now and then with "timestep too small" at vbat, at the
 selector's flip or a latch edge (seen in single samples of regulation, monitor, startup at

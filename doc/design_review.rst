@@ -234,8 +234,8 @@ schematic with wire loads.
      - No testbench takes a transient fallback (``optran 1 1 1 0 0 0``). An operating point
        is solved by Newton from a nodeset on every net of a settled transient
        (benches/settle_nodeset.py). Transients start from rest or from a released preset.
-     - dcop (rows dc_operating_point, dc_dark_operating_point; the dark case at ss, 0 C is
-       open); testpad; darkleak; no run log holds "Transient op started".
+     - dcop (rows dc_operating_point, met at every corner, and dc_dark_operating_point, open
+       at ss, 0 C); testpad; darkleak; no run log holds "Transient op started".
    * - T2
      - The zero-current check was seeded from the working state, so Newton returned it whatever
        else exists.
@@ -302,8 +302,11 @@ schematic with wire loads.
    * - T11
      - The spec check took 92 CPU-minutes, about 46 minutes on 2 cores.
      - medium
-     - Shorter windows and preset starts, with no corner or sample dropped.
-     - CPU time of each testbench in doc/design_notes.rst (Run time).
+     - The whole-macro testbenches start from the DC operating point of the dark state
+       (benches/dark_start.inc, written by ``make dark-start``), and the reference ramps hold
+       their step to 5 us. No corner or sample is dropped.
+     - One whole ``signoff run``: 52 CPU-minutes, with each testbench's share in
+       doc/design_notes.rst (Run time); unit test of the dark start table.
    * - T12
      - The README's first command needs numpy and matplotlib, which only .ci/run installed.
      - low

@@ -95,6 +95,12 @@ items:
 Both commands first install the Python packages of requirements.txt, and `.ci/run` calls
 `make test`.
 
+The whole-macro testbenches start from the dark state (backup cell fitted, VIN at zero), which
+is solved from the nodesets of benches/dark_start.inc. After you change a cell, rewrite that
+table, or the unit tests will fail:
+
+    make dark-start
+
 ## Tools
 
 | Tool | Use |
