@@ -22,8 +22,11 @@ $(DEPS): requirements.txt
 	touch $@
 
 # Run the system testbench at tt and plot it
+# A row that the run misses is listed in signoff/pending and judged by make test, so only a
+# run that leaves no waveform stops the plot.
 system: $(DEPS)
-	$(SIGNOFF) sim signoff/kusolar.toml system --corner tt
+	rm -f $(SYSTEM_RUN)/system.txt
+	-$(SIGNOFF) sim signoff/kusolar.toml system --corner tt
 	$(PYTHON) benches/plot_system.py $(SYSTEM_RUN)/system.txt doc/system_tt.png
 
 # Write the dark start state after any change to a cell

@@ -25,42 +25,41 @@ production tester can read the bias and the thresholds.
 
 ## Results
 
-The table below still holds the figures of one run of `.ci/run` on a clean clone of commit 0ad8c2b
-(the first cut). The testbenches have since been rebuilt (doc/design_review.rst, Review of the
-testbenches): operating points are now true DC solutions, the regulator testbenches run on the
-macro's own reference and selector, and quiescent figures come from a settled state. Several
-first-cut figures, such as the 84.3 nW of quiescent power, are therefore superseded, and the
-figures of the rebuilt testbenches named in doc/design_notes.rst come from single-testbench runs.
-The table has not been redrawn from a whole `signoff run` yet. tt is 1.2 V and 27 C, ss_cold
-1.1 V and 0 C, ff_hot 1.8 V and 70 C, with the backup cell at 1.0 V. Rows marked open are in
-signoff/pending.
+The figures below come from one run of `.ci/run` on a clean clone of commit 59b94fe, with an
+empty HOME (465 s on 8 cores, `SIGNOFF OPEN`, 33 of 47 specification items met). They are
+schematic figures with estimated wire loads. tt is 1.2 V and 27 C, ss_cold 1.1 V and 0 C,
+ff_hot 1.8 V and 70 C, with the backup cell at 1.0 V. Rows marked open are in signoff/pending
+with their reasons.
 
 | Row | Limit | tt | Worst of three corners | State |
 |---|---|---|---|---|
-| Quiescent power, load off | at most 160 nW | 84.3 nW | (tt only) | met |
-| VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.858 to 1.023 V | 0.514 V (ss_cold) | open |
-| Droop, 1 uA to 500 uA in 1 us, VIN 1.3 V | at most 50 mV | 13.7 mV | 18.4 mV (ff_hot) | met |
-| Phase margin, 1 uA to 500 uA | at least 45 deg | 87.1 deg | 86.8 deg (ss_cold) | met |
-| Start-up to 90 percent, VIN 1.3 V | at most 10 ms | 2.84 ms | 2.84 ms (tt) | met |
-| Connect threshold over regulated VOUT, with mismatch | 0.736 to 0.864 | 0.793 to 0.836 | 0.905 (ss_cold) | open |
-| Release threshold over regulated VOUT, with mismatch | 0.552 to 0.648 | 0.587 to 0.617 | 0.678 (ss_cold) | open |
-| Test-pad current against 100 I_B | within 5 percent | -0.36 percent | 1.34 percent (ff_hot) | met |
+| Quiescent power, load off | at most 160 nW | 59.1 nW | (tt only) | met |
+| VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.858 to 1.024 V | 1.080 V (ss_cold) | met |
+| Droop, 1 uA to 500 uA in 1 us, VIN 1.3 V | at most 50 mV | 13.8 mV | 18.4 mV (ff_hot) | met |
+| Phase margin, 1 uA to 500 uA | at least 45 deg | 89.8 deg | 88.6 deg (ss_cold) | met |
+| Start-up to 90 percent, VIN 1.3 V | at most 10 ms | 2.86 ms | 2.86 ms (tt) | met |
+| Connect threshold over regulated VOUT, with mismatch | 0.736 to 0.864 | 0.796 to 0.840 | 0.777 (ss_cold) | met |
+| Release threshold over regulated VOUT, with mismatch | 0.552 to 0.648 | 0.588 to 0.620 | 0.576 (ff_hot) | met |
+| Test-pad current against 100 I_B | within 5 percent | -0.35 percent | 1.39 percent (ff_hot) | met |
 | System function, steps done | 4 of 4 | 4 | 4 at every corner | met |
-| Reference start-up to 90 percent | at most 1 ms | 0.010 ms | 0.095 ms (ff_hot) | met |
-| Zero-current operating point over settled bias | 0.9 to 1.1 | 0.947 | 7.45 (ss_cold) | open |
-| Threshold ratios from pad readings | at most 1 percent | 0.46 percent | 0.46 percent (tt) | met |
+| Reference start-up to 90 percent | at most 1 ms | 0.011 ms | 0.098 ms (ff_hot) | met |
+| Zero-current operating point over settled bias | 0.9 to 1.1 | no figure | no figure | open |
+| Threshold ratios from pad readings | at most 1 percent | 0.56 percent | 2.24 percent (ss_cold) | open |
 | Model against transistors | at most 10 mV | | | open, no model yet |
-| Quiescent current at ff_hot (stretch) | at most 300 nA | | 195 nA | met |
-| Line regulation, VIN 1.1 to 1.8 V (stretch) | at most 30 mV | 4.5 mV | 203 mV (ss_cold) | missed |
+| Quiescent current at ff_hot (stretch) | at most 300 nA | | 194 nA | met |
+| Line regulation, VIN 1.1 to 1.8 V (stretch) | at most 30 mV | 4.5 mV | 11.9 mV (ff_hot) | met |
 
 The project's own rows from the design reviews (doc/design_review.rst) are in
-signoff/kusolar.toml, and `make test` prints their figures with the rows above. At ss_cold the
-regulator needs more than 8 ms at VIN 1.1 V to leave its slow start, which causes every ss_cold
-miss above.
+signoff/kusolar.toml, and `make test` prints their figures with the rows above. Among them,
+the test path's loop has 87.2 and 86.4 degrees of phase margin at tt and ss_cold but no
+crossover at ff_hot, start-up at VIN 1.1 V takes 10.08 ms at ss_cold against 10 ms, some
+mismatch samples limit-cycle at 10 uA, and the PMOS-only VOUT switch drops 187 mV at the
+release at ss_cold. All of these are open in signoff/pending.
 
 ![System testbench at tt](doc/system_tt.png)
 
-The plot was drawn by `make` on commit 0ad8c2b. It shows the system testbench at tt: the cells
+The plot was drawn by `make` on the cells and testbenches of commit 59b94fe. It shows the
+system testbench at tt: the cells
 in bright light, the sensor load raised from 10 uA to 500 uA, darkness at 70 nA of light, and
 bright light again.
 
