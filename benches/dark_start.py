@@ -4,14 +4,12 @@
 import os
 import subprocess
 import sys
+import tomllib
 
 import settle_nodeset
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CELLS = [
-    "ptat_ref", "vref_gen", "error_amp", "pass_stage", "fb_divider", "ov_clamp",
-    "threshold_ladder", "comparator", "sr_latch", "supply_select", "load_switch", "test_path",
-]
+CONFIG = os.path.join(ROOT, "signoff", "kusolar.toml")
 LIBRARIES = ["cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib",
              "cornerHBT.lib", "cornerDIO.lib"]
 # Corner, temperature and library sections, as the project's corners
@@ -33,6 +31,12 @@ HEADER = """\
 """
 
 
+def library_cells():
+    """The leaf cells in the order of the sign-off configuration's library."""
+    with open(CONFIG, "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
 def power_up_deck(kit, temperature, sections):
     """The power-up that the table is taken from, as the regulation testbench starts."""
     models = os.path.join(kit, "libs.tech", "ngspice", "models")
@@ -40,7 +44,7 @@ def power_up_deck(kit, temperature, sections):
     lines += [f".lib {os.path.join(models, name)} {section}"
               for name, section in zip(LIBRARIES, sections)]
     lines += [f".temp {temperature}", ".param vbat=1.0"]
-    lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in CELLS]
+    lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in library_cells()]
     lines += [f".include {os.path.join(ROOT, 'cells', 'kusolar.spice')}"]
     lines += [
         "vbattery battery 0 pwl(0 0 1m {vbat})",
