@@ -9,7 +9,7 @@ DEPS := build/python-deps.stamp
 # Keep matplotlib's cache out of HOME, which may be empty
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all system test unit signoff deps dark-start clean
+.PHONY: all system test unit signoff deps dark-start crossings clean
 
 all: system
 
@@ -32,6 +32,27 @@ system: $(DEPS)
 # Write the dark start state after any change to a cell
 dark-start: $(DEPS)
 	$(PYTHON) benches/dark_start.py build/dark_start benches/dark_start.inc
+
+# Run the shortest testbench of each block at the crossings of the specification's ranges
+# The runs sit outside CI. Each prints its rows, and a missed row does not stop the others.
+CROSSING_BENCHES := vref refloop loop divider_ac zeroload monitor crossing darkleak testpad
+CROSSINGS := ss_cold:temp=70 ff_hot:temp=0 ff_hot:vdd=1.1
+
+crossings: $(DEPS)
+	mkdir -p build/crossings
+	@status=0; : > build/crossings/summary.txt; \
+	for crossing in $(CROSSINGS); do \
+		corner=$${crossing%%:*}; setting=$${crossing#*:}; \
+		log=build/crossings/$$corner-$$setting.log; \
+		echo "signoff sim at $$corner, $$setting (log in $$log)"; \
+		$(SIGNOFF) sim signoff/kusolar.toml $(CROSSING_BENCHES) --corner $$corner \
+			--at $$setting --samples 1 --out build/crossings/$$corner-$$setting > $$log 2>&1; \
+		grep '^row ' $$log | sed "s/^/$$corner $$setting: /" | tee -a build/crossings/summary.txt; \
+		if grep -q 'SIGNOFF ERROR' $$log || ! grep -q '^row ' $$log; then \
+			echo "crossings: the run at $$corner, $$setting gave no rows"; status=1; \
+		fi; \
+	done; \
+	exit $$status
 
 test: unit signoff
 
