@@ -312,3 +312,76 @@ schematic with wire loads.
      - low
      - ``make`` and ``make test`` install requirements.txt first.
      - .ci/run, which calls ``make test`` alone.
+
+Review of the gate buffer and the transmission gates
+----------------------------------------------------
+
+The rework replaces the first cut's current-mode gate driver with a source-follower buffer and
+the PMOS-only load switches with transmission gates, as the specification names them. The
+change was reviewed before any design work by one reviewer who had no part in it and was given
+only the requirements and the change. The reviewer worked cases by hand with device figures
+from single-device runs on the kit. Those runs reproduce the first cut's gate at 0.382 V
+(0.378 V measured) and 1.590 V (1.589 V measured). Every figure that combines them is a hand
+estimate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - An sg13_hv PMOS follower cannot reach the gate that the pass device needs at low VIN. At
+       ss, 0 C and VIN 1.1 V the gate must sit at 0.623, 0.542, 0.457 and 0.382 V for 1, 10,
+       100 and 500 uA, while the follower stops at 0.70 to 0.78 V (0.621 V even at 100 um).
+       It also falls short at ss, 1.3 V from 100 uA and at tt, 500 uA.
+     - high
+     - The class-AB pull-down below the follower's floor is designed as the low-gate mode, with
+       its gain and poles budgeted across the handover.
+     - Loop gain at ss, 0 C, VIN 1.1 and 1.3 V and at tt at 1, 10, 100 and 500 uA (loop);
+       droop at ss, 0 C, 1.3 V; regulation with mismatch at ss, 0 C.
+   * - D2
+     - A shunt mirrored from an LV diode onto an HV NMOS carries 1e-5 to 5e-3 of the intended
+       current, so the super-source-follower shunt does nothing.
+     - medium
+     - The follower's drain goes to ground, and the follower pulls down class AB by itself.
+     - Gate within 10 mV of VIN at ff, 70 C, 1.8 V, zero load (buffer_top_gap on the whole
+       macro); droop.
+   * - D3
+     - PMOS halves of 280 um drop about 140 mV at 500 uA at a 0.60 V release at ss, 0 C. 50 mV
+       needs about 470 um per half at 0.60 V and about 1000 um at 0.55 V.
+     - medium
+     - Halves sized at the lowest ss, 0 C mismatch release, with the trade-off against D4
+       recorded.
+     - Row release_switch_drop (system).
+   * - D4
+     - With the midpoint grounded, the load-side half leaks about 1.46 nA/um from the cell at
+       ff, 70 C, so halves above about 270 um break the 300 nA fall-back budget.
+     - medium
+     - The grounded midpoint is compared with a floating or biased one in fall-back, and the
+       choice is made by the rows.
+     - Rows fallback_cell_current, dark_vout_current and dark_no_reconnect (darkleak).
+   * - D5
+     - The NMOS halves carry 1.6 to 9.5 uA per 100 um at the release at ss, 0 C but leak 1.1 to
+       1.5 nA/um at ff, 70 C, partly into VOUT, which takes the dim-light harvest. An added
+       inverter can delay an NMOS turn-off past the other path's turn-on.
+     - medium
+     - The reviewer proposed dropping the NMOS halves. They stay, because the specification
+       names transmission gates, at the smallest width with their gates in the same
+       break-before-make chain.
+     - Row dim_light_charging; switch-driver transient of the system testbench.
+   * - D6
+     - The amplifier's output branch carries about 1.38 uA at 500 uA, not 250 nA, and a mirror
+       load at L = 0.5 um gives only 28 to 30 dB at X.
+     - low
+     - Mirror load at L = 1 um, budget redone.
+     - Gain at X from AC at 500 uA, ff, 70 C (amp_pole).
+
+The reviewer also found sound: the top end (the follower carries 0.23 nA at VSG 0.09 V at ff,
+70 C, and the gate can come within 10 mV of VIN), follower-mode stability, removing the W/2000
+gate diode at a VIN-first power-up, LV devices in ov_clamp, device stress, quiescent power near
+78 nW, and READY's output PMOS at L = 0.13 um, whose gate-drain capacitance falls from 2.9 to
+0.40 fF.
