@@ -19,14 +19,19 @@ vhold hold 0 pwl(0 1 2m 1 2.1m 0)
 bpresetout vout preset i = v(hold) * (v(vout) - v(preset)) / 10
 bpresetin vin preset i = v(hold) * (v(vin) - v(preset)) / 10
 
-* Load the outputs, sensor front end on the cell
+* Load the outputs, sensor front end on the cell at its 10 uA standby
 * vcharge reads the net current into VOUT, vloadsense the current to the sensor.
+* The standby load keeps VLOAD within a millivolt of VAUX, where the off VOUT
+* switch leaks most. At 500 uA VLOAD sat 27 mV lower and the leak was about
+* 80 nA smaller.
 cout vout nesr 10u
 resr nesr ncharge 20m
 vcharge ncharge 0 0
 vloadsense vload load 0
 cload load 0 10n
-bsensor load 0 i = 500u * (1 - exp(-v(load) / 50m))
+bsensor load 0 i = 10u * (1 - exp(-v(load) / 50m))
+xsensorp sensor_in ready load load sg13_lv_pmos w=0.15u l=0.13u ng=1
+xsensorn sensor_in ready 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * Idle the tester pins
 rtest test 0 1k

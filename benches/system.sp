@@ -14,6 +14,10 @@ resr nesr 0 20m
 cload vload 0 10n
 bsensor vload 0 i = (10u + 490u*v(enable)) * (1 - exp(-v(vload)/50m))
 
+* sensor logic input on READY, a minimum LV inverter on VLOAD
+xsensorp sensor_in ready vload vload sg13_lv_pmos w=0.15u l=0.13u ng=1
+xsensorn sensor_in ready 0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1
+
 * tester pins idle
 rtest test 0 1k
 rpad vpad 0 1k
