@@ -151,6 +151,51 @@ VOUT switch collapsed near the release level
    at tt, commit 5bd5cd5). The drop near the release level is still twice the 30 mV planned
    for 0.95 V, and the sensor sees 0.51 V just before the handover.
 
+Transmission gates
+   Both paths are transmission gates. Each VOUT-side half is a 950u x 0.35u PMOS (190
+   fingers) with a 0.5u x 2u NMOS beside it, and the cell path keeps its 40u x 0.13u PMOS with
+   a 0.5u x 2u NMOS. The NMOS gates are the outputs of the gate-sense inverters, so a path counts
+   as off only once its NMOS gate has fallen too, and break-before-make covers both devices. The
+   NMOS halves carry little: 0.028 and 0.033 percent of the on current at a 0.565 V release at
+   tt, 0.034 and 0.052 percent at 0.55 V at ss, 0 C, and none at 0.95 V. At ff, 70 C the
+   VOUT-side NMOS half takes 2.3 nA from VOUT at 0.5 V and 2.6 nA at 0.75 V, and the cell-side
+   one adds 2.8 nA to the cell current. Below 0.5 um of width an LV NMOS leaks no less at ff,
+   70 C (3.2 nA at 0.15u x 1u), so the halves are 0.5 um wide.
+
+VOUT switch width against its leakage
+   Length, not width, resolves the conflict between the drop and the fall-back leakage. An LV
+   PMOS's on-to-off ratio per micron is 387 at 0.13 um and 3500 to 4200 from 0.35 um up. Halves
+   of 950u x 0.35u drop 44 mV at 500 uA at ss, 0 C with VOUT at 0.55 V, below the lowest
+   release of the mismatch samples there (about 0.56 V), and the load-side half leaks 173 nA
+   into the grounded midpoint at ff, 70 C (device runs of the two halves alone). In the macro
+   the drop down to the release reads 23.7, 27.0 and 15.9 mV at tt, ss, 0 C and ff, 70 C
+   (row release_switch_drop), and the fall-back cell current at ff, 70 C 239 nA (173 nA from
+   that half, 2.8 nA from the NMOS and 63 nA from the rest). Among the variants tried, 800u x
+   0.18u dropped 46.6 mV and leaked 389 nA, and 1000u x 0.4u dropped 45.4 mV and leaked 161 nA.
+
+darkleak understated the fall-back leakage
+   With the 500 uA sensor on the cell, VLOAD sat 27 mV below VAUX, which about halved the
+   leakage of the load-side half. At the sensor's 10 uA standby the first cut draws 424 nA from
+   the cell at ff, 70 C, not 258 nA, so it would have missed the 300 nA stretch row. darkleak now
+   loads VLOAD with the standby current.
+
+A floating midpoint recharges VOUT
+   Left floating in fall-back, the T-switch's midpoint rises to 0.87 to 0.89 V and the
+   VOUT-side half then pushes 61.8 nA into VOUT at ff, 70 C (row dark_vout_current fails), while
+   the cell current falls only from 239 to 212 nA. The midpoint stays grounded.
+
+Wide switch gates dipped VAUX
+   Pull-ups of 2u x 0.5u on the 3 pF gates of the wide halves dipped VAUX by 65 mV at tt and
+   coupled the midpoint up to 0.78 V. With 0.5u x 1u pull-ups the dip is 14 to 19 mV and the
+   release break 0.2 us.
+
+READY left its rails
+   The fast fall of ready_n coupled through the gate-drain capacitance of the 0.5u x 1u output
+   PMOS onto READY, 60 to 122 mV beyond the rails in the system testbench. A 0.15u x 0.13u
+   output PMOS and a slower ready_n fall (xreadyn2 at 0.15u x 2u) bring it to 1.8, 7.7 and
+   0.5 mV at tt, ss, 0 C and ff, 70 C, with READY loading one minimum LV inverter as the
+   sensor's logic input.
+
 Whole macro
 -----------
 
