@@ -1,11 +1,11 @@
 kusolar quiescent testbench
 .include ../cells/kusolar.spice
 
-* Ramp the supplies from rest through their source resistance
+* Light the cells with the backup cell fitted
 vsupply supply 0 pwl(0 0 100u {vdd})
 rsupply supply vin 10
 cvin vin 0 5n
-vbattery battery 0 pwl(0 0 10u {vbat})
+vbattery battery 0 {vbat}
 rbattery battery vbat 10
 
 * Load the output, sensor front end off
@@ -22,15 +22,30 @@ ripad ipad 0 1meg
 
 xdut vin vbat vout vload ready test ipad vpad 0 kusolar
 
+* Start from the dark state with VOUT discharged
+* With the load off, leakage alone would set VOUT in the operating point.
+.include $ROOT/benches/dark_start.inc
+.ic v(vout)=0
+
 .options num_threads=1 method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 trtol=1
 .control
-save i(vsupply) i(vbattery) i(vcharge) v(supply) v(battery) v(vout)
+save i(vsupply) i(vbattery) i(vcharge) v(supply) v(battery) v(vout) v(xdut.bias_ok) v(xdut.q)
 
 * Settle for over a second
 * At zero load the pass gate is held only by the picoampere current of its
 * W/2000 pull-up, so the loop settles with a time constant of 0.2 to 0.5 s.
-echo "quiescent: power-up from rest, load off, 1.6 s"
-tran 1m 1.6 0 10m uic
+* A failed operating point ends ngspice here, so no figure follows it.
+echo "quiescent: VIN up from the dark start, load off, 1.6 s"
+optran 1 1 1 0 0 0
+set strict_errorhandling
+tran 1m 1.6 0 10m
+unset strict_errorhandling
+echo "quiescent: dark start operating point converged"
+let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
+if start_ok = 0
+  echo "quiescent: dark start in the wrong state, no figures"
+  quit
+end
 let last = length(time) - 1
 let finish = time[last]
 if finish < 1.599
