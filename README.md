@@ -52,9 +52,8 @@ with their reasons.
 The project's own rows from the design reviews (doc/design_review.rst) are in
 signoff/kusolar.toml, and `make test` prints their figures with the rows above. Among them,
 the test path's loop has 87.2 and 86.4 degrees of phase margin at tt and ss_cold but no
-crossover at ff_hot, start-up at VIN 1.1 V takes 10.08 ms at ss_cold against 10 ms, some
-mismatch samples limit-cycle at 10 uA, and the PMOS-only VOUT switch drops 187 mV at the
-release at ss_cold. All of these are open in signoff/pending.
+crossover at ff_hot, start-up at VIN 1.1 V takes 10.08 ms at ss_cold against 10 ms, and some
+mismatch samples limit-cycle at 10 uA. All of these are open in signoff/pending.
 
 ![System testbench at tt](doc/system_tt.png)
 
