@@ -46,7 +46,7 @@ crossings: $(DEPS)
 		log=build/crossings/$$corner-$$setting.log; \
 		echo "signoff sim at $$corner, $$setting (log in $$log)"; \
 		$(SIGNOFF) sim signoff/kusolar.toml $(CROSSING_BENCHES) --corner $$corner \
-			--at $$setting --samples 1 --out build/crossings/$$corner-$$setting > $$log 2>&1; \
+			--at $$setting --samples 2 --out build/crossings/$$corner-$$setting > $$log 2>&1; \
 		grep '^row ' $$log | sed "s/^/$$corner $$setting: /" | tee -a build/crossings/summary.txt; \
 		if grep -q 'SIGNOFF ERROR' $$log || ! grep -q '^row ' $$log; then \
 			echo "crossings: the run at $$corner, $$setting gave no rows"; status=1; \

@@ -32,12 +32,18 @@ xdut vin vbat vout vload ready test ipad vpad 0 kusolar
 save v(vout) v(xdut.bias_ok) v(xdut.q)
 
 * Start from the dark state and settle at 1 uA, then step and watch 2 ms
-* A failed operating point or a stopped run ends ngspice here, so no figure follows it.
+* A failed operating point ends ngspice here, and a stopped run gives no figures.
 echo "droop: VIN up from the dark start, step at 8 ms"
 optran 1 1 1 0 0 0
 set strict_errorhandling
 tran 20u 10m
 unset strict_errorhandling
+let last = length(time) - 1
+let stop_time = 10m
+if time[last] lt 0.9999 * stop_time
+  echo "droop: run stopped early, no figures"
+  quit
+end
 echo "droop: dark start operating point converged"
 let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
 if start_ok = 0

@@ -34,12 +34,18 @@ xdut vin vbat vout vload ready test ipad vpad 0 kusolar
 save v(vout) v(xdut.bias_ok) v(xdut.q)
 
 * Start from the dark state and compare VOUT over the ramp and at both ends of the range
-* A failed operating point or a stopped run ends ngspice here, so no figure follows it.
+* A failed operating point ends ngspice here, and a stopped run gives no figures.
 echo "line: VIN up from the dark start, 1.1 V to 48.5 ms, 1.8 V by 58.5 ms, hold to 63.5 ms"
 optran 1 1 1 0 0 0
 set strict_errorhandling
 tran 50u 63.5m
 unset strict_errorhandling
+let last = length(time) - 1
+let stop_time = 63.5m
+if time[last] lt 0.9999 * stop_time
+  echo "line: run stopped early, no figures"
+  quit
+end
 echo "line: dark start operating point converged"
 let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
 if start_ok = 0

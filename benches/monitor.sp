@@ -81,12 +81,18 @@ end
 * The step is held to 30 us, and to 10 us with the slow discharge. At 50 us three runs
 * in ten at ff, 70 C stopped with 'timestep too small' where VOUT crosses VBAT or at the
 * release, and at 30 us the slow release at ss, 0 C stopped likewise. A failed operating
-* point or a stopped run ends ngspice here, so no figure follows it.
+* point ends ngspice here, and a stopped run gives no figures.
 let step = 30u - lag_run * 20u
 optran 1 1 1 0 0 0
 set strict_errorhandling
 tran $&step $&finish
 unset strict_errorhandling
+let last = length(time) - 1
+let stop_time = finish
+if time[last] lt 0.9999 * stop_time
+  echo "monitor: run stopped early, no figures"
+  quit
+end
 echo "monitor: dark start operating point converged"
 let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
 if start_ok = 0

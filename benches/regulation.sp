@@ -40,13 +40,19 @@ save v(vout) v(xdut.bias_ok) v(xdut.q)
 
 * Start from the dark state and hold 10 uA until VOUT has settled
 * The step is held to 50 us. At 100 us about one run in ten stopped with 'timestep too
-* small' at a latch or supply handover. A failed operating point or a stopped run ends
-* ngspice here, so no figure follows it.
+* small' at a latch or supply handover. A failed operating point ends ngspice here, and a
+* stopped run gives no figures.
 echo "regulation: VIN up from the dark start at 10 uA, then a 5 ms window"
 optran 1 1 1 0 0 0
 set strict_errorhandling
 tran 50u $&window_end
 unset strict_errorhandling
+let last = length(time) - 1
+let stop_time = $&window_end
+if time[last] lt 0.9999 * stop_time
+  echo "regulation: run stopped early, no figures"
+  quit
+end
 echo "regulation: dark start operating point converged"
 let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
 if start_ok = 0

@@ -34,13 +34,19 @@ save v(vout) v(xdut.gate) v(xdut.bias_ok) v(xdut.q)
 
 * Start from the dark state, settle for 10 ms after VIN and watch VOUT and the gate for 4 ms
 * A 20 us step still resolves a limit cycle of a few kHz, above the loop's crossover
-* at 500 uA. A failed operating point or a stopped run ends ngspice here, so no figure
-* follows it.
+* at 500 uA. A failed operating point ends ngspice here, and a stopped run gives no
+* figures.
 echo "settle: VIN up from the dark start, window 10 to 14 ms"
 optran 1 1 1 0 0 0
 set strict_errorhandling
 tran 20u 14m
 unset strict_errorhandling
+let last = length(time) - 1
+let stop_time = 14m
+if time[last] lt 0.9999 * stop_time
+  echo "settle: run stopped early, no figures"
+  quit
+end
 echo "settle: dark start operating point converged"
 let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
 if start_ok = 0

@@ -36,13 +36,19 @@ save v(vout) v(xdut.bias_ok) v(xdut.q)
 * The final value is read 33 to 38 ms after the ramp, because at VIN 1.1 V the
 * regulator still creeps towards it 20 ms after the ramp at ss and 0 C.
 * The step is held to 50 us. At 100 us the run at ff, 70 C and VIN 1.1 V stopped with
-* 'timestep too small' at a latch or supply handover. A failed operating point or a
-* stopped run ends ngspice here, so no figure follows it.
+* 'timestep too small' at a latch or supply handover. A failed operating point ends
+* ngspice here, and a stopped run gives no figures.
 echo "startup: VIN ramp from the dark start, final value from 33 to 38 ms"
 optran 1 1 1 0 0 0
 set strict_errorhandling
 tran 50u 38m
 unset strict_errorhandling
+let last = length(time) - 1
+let stop_time = 38m
+if time[last] lt 0.9999 * stop_time
+  echo "startup: run stopped early, no figures"
+  quit
+end
 echo "startup: dark start operating point converged"
 let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
 if start_ok = 0

@@ -72,11 +72,17 @@ save v(vout) v(ready) v(vpad) v(xdut.bias_ok) v(xdut.q)
 echo "tester: VIN up from the dark start and 500 uA discharge, then VPAD sweep with TEST high"
 * The step is held to 30 us. At 50 us three runs in ten at ff, 70 C stopped with
 * 'timestep too small' where VOUT crosses VBAT or at the release. A failed operating
-* point or a stopped run ends ngspice here, so no figure follows it.
+* point ends ngspice here, and a stopped run gives no figures.
 optran 1 1 1 0 0 0
 set strict_errorhandling
 tran 30u $&finish
 unset strict_errorhandling
+let last = length(time) - 1
+let stop_time = $&finish
+if time[last] lt 0.9999 * stop_time
+  echo "tester: run stopped early, no figures"
+  quit
+end
 echo "tester: dark start operating point converged"
 let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
 if start_ok = 0

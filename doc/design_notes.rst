@@ -107,6 +107,27 @@ Slow start at VIN 1.1 V
    samples never reached the connect level. At 1.3 V the start-up takes under 3 ms at every
    corner. Not fixed yet.
 
+Source-follower buffer, attempt 1
+   The first attempt at the buffer that the specification names, after its design review
+   (doc/design_review.rst, D1 to D6), kept the amplifier output X at high impedance, drove the
+   pass gate from an sg13_hv PMOS follower with its well on the gate and a pull-up of I_B plus
+   2 I_rep, and pulled the gate below the follower's floor with a helper of 32 copies behind a
+   21 I_B limiter. It is kept on branch issue7-buffer and is not in the macro. The follower's
+   floor sits near 0.7 V at ss, 0 C, so the helper held the gate at every load there and at most
+   loads at tt, and the follower acted only within about 0.1 V of VIN, as D1 predicted. With the
+   tail scaled by the replica, more replica current moves X down, lowers the gate and raises
+   the replica current again, a bias loop with a gain near one. The regulator then limit-cycled
+   at about 20 kHz (8 to 72 mV at every tt case of the settling testbench), with X's pole at
+   about 125 krad/s and 54 dB of gain at X at 100 uA. Filtering the replica share at 0.16 ms
+   still oscillated, and at 1.5 ms it became a slow relaxation in which X saturates at VIN and
+   the adaptive bias collapses. A fixed tail of 17 I_B stops that but costs about 300 nA. Other
+   findings of the attempt: the divider's body capacitance makes VFB lag VOUT by about
+   1 percent at 0.25 V/ms (a 1.3 to 1.6 pF feed-forward capacitor from VOUT to VFB cancels it
+   at tt), VOUT reaches VREF through ov_clamp's gate-drain capacitance (about 1e-3 at 6 Hz),
+   and a replica sense gate at VREF reads several times its share in dropout. The next attempt
+   needs a fresh review of an amplifier bias that closes no positive loop through X and of a
+   slew boost or clamp on X within the dim-light budget.
+
 Monitor and switches
 --------------------
 
@@ -333,6 +354,15 @@ Operating point results went to a file named after the wrong variable
    file name, which the parent renames. Before, dcop solved both operating points in one
    process, where the failed dark one at ss, 0 C voided the VIN-up figure too. It now runs
    each in its own process.
+
+Quiescent run stopped once the transmission gates were in
+   From rest, with both supplies ramped under uic, the quiescent run stopped with "timestep
+   too small" at vin at 2.7 ms at tt after the load switch became transmission gates. It now
+   starts from the dark state with VOUT discharged, like the other whole-macro testbenches,
+   and reads 85.2 nW at tt (59.1 nW before, from VIN 51.9 nA against 30.2 nA at a settled VOUT
+   of 0.952 V; where the extra 21.6 nA from VIN goes was not traced). At ff, 70 C it still
+   stops at 127 ms, while VOUT creeps towards the cell at zero load, so the stretch row
+   quiescent_current_hot has no figure.
 
 Power-up took a third of every whole-macro run
    Fitting the backup cell from rest costs about 10 s of CPU in each run, mostly at two
