@@ -364,6 +364,21 @@ Quiescent run stopped once the transmission gates were in
    stops at 127 ms, while VOUT creeps towards the cell at zero load, so the stretch row
    quiescent_current_hot has no figure.
 
+A stopped run printed zeros
+   ``strict_errorhandling`` ends ngspice when an operating point fails, but not when a
+   transient stops with "timestep too small". The regulation run of ff, 70 C sample 7 stopped
+   at 1.9 ms and still printed ``vout_v = 0`` from its meas lines. signoff dropped the run's
+   figures because of the error text, but the deck itself claimed a value. Every whole-macro
+   testbench now checks the last time point before any meas and prints no figure from a run
+   that stopped early.
+
+Single samples lost since the transmission gates
+   With the new load switch, ss, 0 C sample 7 of monitor no longer converges to its dark start
+   (nor from nodesets of a 10 ms power-up), and ff, 70 C sample 7 of regulation stops with
+   "timestep too small" at vbat at 1.9 ms. Both give no value, so vout_10ua, connect_ratio and
+   release_ratio stay open for one sample each, although the other 29 samples of each meet
+   them.
+
 Power-up took a third of every whole-macro run
    Fitting the backup cell from rest costs about 10 s of CPU in each run, mostly at two
    events: the selector's devices on the cell side turning on near a cell voltage of 0.3 to

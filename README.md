@@ -57,8 +57,8 @@ mismatch samples limit-cycle at 10 uA. All of these are open in signoff/pending.
 
 ![System testbench at tt](doc/system_tt.png)
 
-The plot was drawn by `make` on the cells and testbenches of commit 59b94fe. It shows the
-system testbench at tt: the cells
+The plot was drawn by `make` on the cells and testbenches of commit ac5fa2d, with the
+transmission-gate load switch. It shows the system testbench at tt: the cells
 in bright light, the sensor load raised from 10 uA to 500 uA, darkness at 70 nA of light, and
 bright light again.
 
