@@ -47,11 +47,17 @@ save v(vout) v(vload) v(vbat) v(xdut.vaux) v(xdut.bias_ok) v(xdut.q) i(vsense) i
 echo "switch: VOUT driven, load handed over by VPAD with TEST high"
 
 * Start from the dark state
-* A failed operating point or a stopped run ends ngspice here, so no figure follows it.
+* A failed operating point ends ngspice here, and a stopped run gives no figures.
 optran 1 1 1 0 0 0
 set strict_errorhandling
 tran 20u 7.5m
 unset strict_errorhandling
+let last = length(time) - 1
+if time[last] lt 0.9999 * 7.5m
+  echo "switch: run stopped early, no figures"
+  quit
+end
+echo "switch: dark start operating point converged"
 let start_ok = (v(xdut.bias_ok)[0] gt 0.9) * (v(xdut.q)[0] lt 0.1)
 if start_ok = 0
   echo "switch: dark start in the wrong state, no figures"

@@ -40,6 +40,7 @@ xground middle out_off vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * pull-downs turn the switch on within tens of ns.
 xgop1 gate_out q vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
 xgop2 gate_out bat_off vaux vaux sg13_lv_pmos w=0.5u l=1u ng=1
+* 2u x 0.13u: twice the cell side's, for the 3 pF gate of the wide halves
 xgon1 gate_out q gate_out_mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xgon2 gate_out_mid bat_off vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
