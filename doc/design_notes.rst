@@ -128,6 +128,16 @@ Source-follower buffer, attempt 1
    needs a fresh review of an amplifier bias that closes no positive loop through X and of a
    slew boost or clamp on X within the dim-light budget.
 
+Clamp on LV devices
+   The clamp's pair and shunt were sg13_hv NMOS, although VOUT is the highest node they see.
+   As LV NMOS the pair's tail rises to about 0.4 V, and an LV NMOS shunt driven from that level
+   drew 1.7 to 5.5 uA idle (hand run of the clamp alone at tt, ss and 0 C, ff and 70 C). The
+   pair now drives a PMOS shunt from the other side, so out idles near VOUT and the shunt leaks
+   picoamperes. With it, zeroload gives a clamp margin of 90.7, 83.7 and 85.2 degrees and a
+   zero-load error of 1.52, 1.24 and 3.46 percent at tt, ss_cold and ff_hot (2.28 percent at
+   ff_hot before, as the weaker shunt lets VOUT sit higher), and quiescent power at tt is
+   unchanged at 85.3 nW.
+
 Monitor and switches
 --------------------
 
