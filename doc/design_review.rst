@@ -385,3 +385,65 @@ The reviewer also found sound: the top end (the follower carries 0.23 nA at VSG 
 gate diode at a VIN-first power-up, LV devices in ov_clamp, device stress, quiescent power near
 78 nW, and READY's output PMOS at L = 0.13 um, whose gate-drain capacitance falls from 2.9 to
 0.40 fF.
+
+Second review of the gate buffer
+--------------------------------
+
+The first buffer attempt limit-cycled (doc/design_notes.rst, Source-follower buffer, attempt 1).
+A second concept kept the amplifier's tail and sinks scaled by the replica and held the gain at
+X with a deliberate replica current k I_rep sourced into X, so that the replica loop through X
+would be negative in every mismatch sample. One reviewer with no part in it, given only the
+requirements and the concept, worked the cases below with device figures from single-device
+runs on the kit (mirror mismatch of 6.1 to 7.3 percent per 2u x 2u device in subthreshold,
+pass gate 2.9 to 3.9 pF). The concept was dropped before any design work, so no testbench
+covers these findings. The third concept answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Answer in the third concept
+   * - E1
+     - 40 dB at X needs k near 0.01, while a negative loop at three sigma of mismatch needs k
+       above 0.3. At k of 1.1 the gain at X is about 0 dB and the load error 7 percent.
+     - high
+     - No replica-scaled current reaches X.
+   * - E2
+     - The local loop encloses the pass gate, whose 3 to 4 pF is about 100 times C_X, so its
+       crossover lies far above the gate pole with about 6 to 12 degrees of margin.
+     - high
+     - As E1.
+   * - E3
+     - A helper sensing VIN - X fights the follower at ff, 70 C and light load, or leaves a
+       dead zone at ss, 0 C, VIN 1.1 V and 500 uA. No single size serves both.
+     - high
+     - The helper senses X against ground and hands over at a fixed X.
+   * - E4
+     - Slew at X on a fixed tail of about 10 nA costs about 62 mV of droop against 50 mV.
+     - high
+     - Fixed tail of 5 I_B, fully steered by a droop of tens of millivolts.
+   * - E5
+     - The gate rises only on its pull-up, so a load release or the end of start-up overshoots.
+     - medium
+     - Judged by the droop and start-up rows on the whole macro.
+   * - E6
+     - In dropout the replica current is set by the offset of its drain hold, and every replica
+       share multiplies it beyond the 70 nA harvest.
+     - high
+     - Only the follower's pull-up carries a replica share, behind a limiter.
+   * - E7
+     - With the gate at VIN the pass still leaks about 11 nA at ff, 70 C.
+     - medium
+     - The clamp takes it (zero_load, buffer_top_gap).
+   * - E8
+     - Nodes one subthreshold VSG below VIN exceed the LV rating, not only nodes at VIN.
+     - medium
+     - The stress testbench prints every LV device's largest VGS, VGD and VDS (rows
+       lv_gate_stress, lv_gate_drain_stress, lv_drain_stress).
+   * - E9
+     - A VOUT-to-VFB capacitor sized at tt leaves a pole-zero pair at the other corners.
+     - low
+     - Judged by divider_phase and phase_margin at every corner.
