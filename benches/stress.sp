@@ -41,8 +41,8 @@ optran 1 1 1 0 0 0
 set lv_nmos = ( xamp.xrepdiode xamp.xfixtop xamp.xfixbot xamp.xrepcopy xamp.xcasclow
 + xamp.xsinkfix1 xamp.xsinkrep1 xamp.xsinkfix2 xamp.xsinkrep2 xamp.xbleed1 xamp.xbleed2
 + xamp.xbleed3 xamp.xbleed4 xamp.xbleed5 xamp.xbleed6 xamp.xbleed7 xamp.xbleed8 xamp.xlimit
-+ xclamp.xtail1 xclamp.xtail2 xclamp.xtail3 xclamp.xtail4 )
-set lv_pmos = ( xamp.xinref xamp.xinfb xclamp.xmirdiode xclamp.xmirout )
++ xclamp.xtail1 xclamp.xtail2 xclamp.xtail3 xclamp.xtail4 xclamp.xinfb xclamp.xinref )
+set lv_pmos = ( xamp.xinref xamp.xinfb xclamp.xmirdiode xclamp.xmirout xclamp.xshunt )
 
 * Save the devices' own terminal voltages
 * PSP reports vgs and vds from the terminal that acts as the source, so the gate-drain
