@@ -447,3 +447,72 @@ covers these findings. The third concept answers them.
      - A VOUT-to-VFB capacitor sized at tt leaves a pole-zero pair at the other corners.
      - low
      - Judged by divider_phase and phase_margin at every corner.
+
+Third review of the gate buffer
+-------------------------------
+
+The third concept fixes the amplifier's bias (tail 5 I_B, no replica share), so no bias loop
+runs through X, and holds the gain at X near 40 with a resistor R_X of about 200 Mohm to a level
+V_M that tracks VIN. Its first gate driver was an sg13_hv PMOS follower with a replica-scaled
+pull-up and a helper sensed against ground. One reviewer with no part in it, given only the
+requirements and the concept, ran single-device and small-loop decks on the kit (the amplifier
+as a tanh current source, the divider and V_M as ideal sources). The amplifier was accepted
+and the driver rejected. The revised driver was reviewed again before it was built
+(doc/design_review.rst, Review of the revised gate driver).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 8 42
+
+   * - No.
+     - Failing case
+     - Severity
+     - Answer or test
+   * - E1
+     - In helper mode the gate node is a current-source node, so the loop has two integrators:
+       3 degrees at ss, 0 C, 1.1 V, 1 uA and 13 degrees at tt, 1.2 V, 10 uA.
+     - high
+     - The revised driver puts a W/250 diode on the gate. Row phase_margin (loop) at every load.
+   * - E2
+     - The follower's floor (1.07, 0.88 and 0.62 V at ss_cold, tt and ff_hot) lies above the
+       gate that the pass needs, so the helper carries most of the range.
+     - high
+     - The revised helper is a main mode with a gain near one. Rows phase_margin and
+       loop_in_regulation.
+   * - E3
+     - A stack of two PMOS diodes for V_M needs more than VIN at ss, 0 C, 1.1 V, which shifts
+       VOUT by 2.7 percent.
+     - medium
+     - V_M from one PMOS and one ground-referenced NMOS diode. Row line_regulation.
+   * - E4
+     - The follower-mode load error is 1.59 percent at ff, 70 C, not 0.8 percent.
+     - medium
+     - Row loop_in_regulation at every corner.
+   * - E5
+     - In dim light the replica branch and its share draw about 118 nA at ff, 70 C against the
+       70 nA harvest.
+     - high
+     - The revised driver has no replica share and a dropout guard. Row dim_light_charging.
+   * - E6
+     - The helper's sink must exceed the pull-up at every corner, or the gate stays at 0.50 V in
+       dropout.
+     - medium
+     - Sizes stated in the cell. Row loop_in_regulation at ss_cold, 500 uA.
+   * - E7
+     - An LV diode mirrored onto HV copies carries 1e-5 to 4e-4 of the intended current.
+     - medium
+     - The helper's diode and copies are sg13_hv of one W/L.
+   * - E8
+     - The gate comes within 10 mV of VIN at zero load only if X reaches about VIN - 0.2 V.
+     - low
+     - Row buffer_top_gap.
+   * - E9
+     - The amplifier's offset comes mostly from the fold sinks and mirror (5.3 mV sigma at VFB,
+       3.4 percent of VOUT at three sigma).
+     - low
+     - Sinks and mirror sized for about 2 percent current sigma. Row vout_10ua with mismatch.
+   * - E10
+     - Droop passes with margin (7.5 to 24.5 mV in the reviewer's runs), because the 10 uF
+       dominates.
+     - low
+     - Row droop at every corner.
