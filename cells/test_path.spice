@@ -18,8 +18,8 @@ xm6 test_on test_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
 * 100 fingers of the nbias unit. The gate stays on nbias in both modes,
 * because a switch there would leak into the reference.
 xm7 copy nbias vss vss sg13_lv_nmos w=100u l=4u ng=100
-* 200u x 0.5u: a low VGS keeps the amplifier output within its range
-xm8 switched cascode copy vss sg13_lv_nmos w=200u l=0.5u ng=100
+* 8u x 0.5u: a VGS near 0.1 V at ff and 70 C holds the amplifier output near the fold level
+xm8 switched cascode copy vss sg13_lv_nmos w=8u l=0.5u ng=4
 * 10u x 0.5u: cuts ipad off while test is low, with its gate at vaux
 xm9 ipad test_n switched vaux sg13_lv_pmos w=10u l=0.5u ng=2
 
@@ -42,10 +42,13 @@ xm13 tail mirror head vaux sg13_lv_pmos w=2u l=4u ng=2
 * 4u x 4u pair: PMOS inputs work at the 50 to 170 mV of nbias
 xm14 fold nbias tail vaux sg13_lv_pmos w=4u l=4u ng=2
 xm15 cascode copy_sense tail vaux sg13_lv_pmos w=4u l=4u ng=2
-* 2u x 4u mirror: long devices for matching at I_B
-xm16 fold fold vss vss sg13_lv_nmos w=2u l=4u ng=2
-xm17 cascode fold vss vss sg13_lv_nmos w=2u l=4u ng=2
-xm18 cascode test_n vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+* 0.5u x 8u mirror: about 0.1 V on the fold diode at ff and 70 C, so that both halves stay
+* saturated and match at the drain levels they see
+xm16 fold fold vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+xm17 cascode fold vss vss sg13_lv_nmos w=0.5u l=8u ng=1
+* 0.15u x 0.13u: the shortest LV device leaks least, and 1.5 nA from a longer one offset the
+* amplifier by 10 mV at ff and 70 C
+xm18 cascode test_n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * 37 fF: the dominant pole of the cascode loop
 xc1 cascode vss cap_cmim w=5u l=5u
 
@@ -57,17 +60,17 @@ xm21 ltop test_on vpad vss sg13_lv_nmos w=1u l=0.5u ng=1
 xm22 ltop test_n vpad vaux sg13_lv_pmos w=1u l=0.5u ng=1
 
 * Estimate the wire loads (written by tools/wire_load.py)
-cwire_cascode cascode vss 13.9f
-cwire_copy copy vss 22.0f
+cwire_cascode cascode vss 4.1f
+cwire_copy copy vss 12.4f
 cwire_copy_sense copy_sense vss 1.7f
-cwire_fold fold vss 3.8f
+cwire_fold fold vss 3.2f
 cwire_head head vss 2.7f
 cwire_ipad ipad vss 1.7f
 cwire_ltop ltop vss 3.0f
 cwire_mirror mirror vss 3.2f
 cwire_nbias nbias vss 13.7f
 cwire_pull pull vss 2.0f
-cwire_switched switched vss 12.2f
+cwire_switched switched vss 2.6f
 cwire_tail tail vss 3.1f
 cwire_test test vss 2.5f
 cwire_test_n test_n vss 5.7f

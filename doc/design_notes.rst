@@ -303,11 +303,14 @@ Zero-current state
    a crossing caused by loads elsewhere in the macro is not excluded by a run.
 
 Test path loop without gain at ff and 70 C
-   The test path's loop, broken at the amplifier's sense input and read by double injection,
-   has 87.4 and 86.6 degrees at tt and at ss, 0 C. At ff and 70 C its gain is 0.96 at 1 Hz, so
-   it never crosses unity and has no phase margin, and the pad error rises to 1.39 percent. The
-   amplifier's output sits near its lower limit there, because nbias is only about 50 mV. Row
-   testpad_loop_margin stays open at that corner.
+   At ff and 70 C the test path's loop gain was 0.96 at 1 Hz, so it had no crossover and no
+   phase margin. nbias sits at only 49 mV there, and the 200 um cascode device held its gate
+   15 mV below its source, which left the amplifier's output at 35 mV with its mirror output
+   in triode. A 1.5 nA leak of the amplifier's test-off pull-down and a fold diode at 43 mV
+   offset it by a further 10 mV. The cascode device is now 8u x 0.5u, the mirror 0.5u x 8u and
+   the pull-down 0.15u x 0.13u. testpad then gives 77.3, 78.6 and 78.0 degrees and a pad error
+   of -0.31, -0.32 and -2.25 percent at tt, ss_cold and ff_hot (-0.35, -0.36 and 1.39 percent
+   before).
 
 Regulator benches lost their stand-ins
    On the macro's own reference and selector, the loop testbench reads VREF at 0.501 V at ss,
