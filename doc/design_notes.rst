@@ -308,7 +308,7 @@ Test path loop without gain at ff and 70 C
    15 mV below its source, which left the amplifier's output at 35 mV with its mirror output
    in triode. A 1.5 nA leak of the amplifier's test-off pull-down and a fold diode at 43 mV
    offset it by a further 10 mV. The cascode device is now 8u x 0.5u, the mirror 0.5u x 8u and
-   the pull-down 0.15u x 0.13u. testpad then gives 77.3, 78.6 and 78.0 degrees and a pad error
+   the pull-down 0.15u x 0.13u. testpad then gives 75.7, 77.2 and 76.2 degrees and a pad error
    of -0.31, -0.32 and -2.25 percent at tt, ss_cold and ff_hot (-0.35, -0.36 and 1.39 percent
    before).
 
