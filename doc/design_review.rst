@@ -516,3 +516,65 @@ and the driver rejected. The revised driver was reviewed again before it was bui
        dominates.
      - low
      - Row droop at every corner.
+
+Review of the revised gate driver
+---------------------------------
+
+The revised driver put an sg13_hv PMOS diode of W/250 of the pass device on the gate, so the
+gate node always has a conductance in proportion to the load, and added a helper in the log
+domain (an HV PMOS on X from VIN into an HV NMOS mirror onto the gate), a limiter, and a
+dropout guard that cuts the limiter when VFB stays low. A reviewer with no part in it, given
+only the requirements and the change, ran device sweeps and a linearised loop on the kit. The
+fixed-bias amplifier and the gate diode were found sound. The driver was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 8 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Consequence
+   * - F1
+     - R_X of 200 Mohm in rhigh carries about 6.4 pF of its own, so the pole at X lies below the
+       500 uA crossover: 14.5 to 25 degrees with one resistor, 43 to 45 degrees with 20
+       segments, against 81 to 86 degrees with an ideal R_X.
+     - high
+     - The gain at X needs a load of femtofarads, which no resistor of that value gives.
+   * - F2
+     - The 3 uA limiter allows only 0.72 mA of pass current, against 0.86 mA at start-up, and a
+       guard on low VFB trips in every start-up: 11.3 ms at ss_cold without it, about 0.2 s with
+       it.
+     - high
+     - The guard must sense true dropout (VIN - VOUT).
+   * - F3
+     - In dim light the guard cuts only the helper's copies. The helper's input branch and the
+       diode and follower path still draw about 1 uA at ff, 70 C.
+     - high
+     - Every path from VIN needs a limit in dropout.
+   * - F4
+     - Two bare diodes for V_M carry an undefined current, from 0.23 nA at ss, 1.1 V to 365 nA
+       at ff, 1.8 V.
+     - medium
+     - V_M needs a defined PTAT current.
+   * - F5
+     - The gain from X to the gate is 0.5 to 0.64 in follower mode, which puts the load error at
+       2.01 percent at ff, 70 C.
+     - medium
+     - The window for the gain at X is about 42 to 51.
+   * - F6
+     - The follower is the main mode at no corner. At ss_cold, 1.1 V the helper carries every
+       load, at tt the hand-over falls near 10 uA, and at ff_hot the helper sinks about 100 nA
+       where 6.7 nA is needed.
+     - medium
+     - As D1 and E2 found: the sg13_hv follower's floor lies above the gate that the pass
+       device needs at low VIN.
+   * - F7
+     - At zero load X stays 0.15 to 0.2 V below VIN, where the follower and helper together
+       sink 1.4 to 3.3 nA against the 3 nA pull-up at ff, 70 C.
+     - medium
+     - buffer_top_gap would miss.
+   * - F8
+     - The classes of the limiter, the guard and the LV pair's well were not stated.
+     - low
+     - Netlist check.
