@@ -457,7 +457,7 @@ V_M that tracks VIN. Its first gate driver was an sg13_hv PMOS follower with a r
 pull-up and a helper sensed against ground. One reviewer with no part in it, given only the
 requirements and the concept, ran single-device and small-loop decks on the kit (the amplifier
 as a tanh current source, the divider and V_M as ideal sources). The amplifier was accepted
-and the driver rejected. The revised driver was reviewed again before it was built
+and the driver rejected, so the rows named below judge only what was later built. The revised driver was reviewed again before it was built
 (doc/design_review.rst, Review of the revised gate driver).
 
 .. list-table::
@@ -525,7 +525,9 @@ gate node always has a conductance in proportion to the load, and added a helper
 domain (an HV PMOS on X from VIN into an HV NMOS mirror onto the gate), a limiter, and a
 dropout guard that cuts the limiter when VFB stays low. A reviewer with no part in it, given
 only the requirements and the change, ran device sweeps and a linearised loop on the kit. The
-fixed-bias amplifier and the gate diode were found sound. The driver was not built.
+fixed-bias amplifier and the gate diode were found sound. The driver was not built, so no
+testbench covers these findings yet. Rows phase_margin, startup, dim_light_charging,
+loop_in_regulation and buffer_top_gap will judge the next concept.
 
 .. list-table::
    :header-rows: 1
