@@ -128,6 +128,28 @@ Source-follower buffer, attempt 1
    needs a fresh review of an amplifier bias that closes no positive loop through X and of a
    slew boost or clamp on X within the dim-light budget.
 
+Source-follower buffer, attempt 2
+   Three concepts for the second attempt were reviewed before design (doc/design_review.rst,
+   second and third reviews of the gate buffer and the review of the revised gate driver). A
+   deliberate replica current into X could not hold the gain against mismatch. A fixed-bias
+   amplifier (tail 5 I_B, no replica share) with X loaded by R_X to a level V_M removes the bias
+   loop through X, and it was built as a trial cell outside the macro. Its gate drivers were
+   not built, because the reviews found that the sg13_hv follower's floor lies above the gate
+   that the pass device needs at ss_cold and at tt from about 10 uA, so a helper carries most of
+   the range, and that the driver left unlimited VIN paths in dim light and too little start-up
+   current.
+
+   The trial amplifier showed the concept's own fault. At 0.5 um width the 200 Mohm of R_X are
+   67.6 mm of rhigh with about 6.4 pF to the substrate, where the plan took 40 fF for all of X.
+   Its testbench put the pole at X at 1.78, 1.30 and 2.73 krad/s at tt, ss_cold and ff_hot,
+   against 160 krad/s for amp_pole and below the crossover of about 20 krad/s at 500 uA. The
+   resistor's time constant grows with the square of its value, so a shorter R_X loses the gain
+   with the pole. The gain at X was 55.4, 52.5 and 62.9 (43 to 70 over ten mismatch samples a
+   corner after the tail's copy was enlarged), the input offset 0.54 to 0.76 mV sigma, and the
+   amplifier drew 39.8 nA from VIN at tt and 97 nA at ff_hot. Not fixed: X needs a gain element
+   of femtofarad capacitance, or the gain must move off X, and either goes back to review. The
+   trial cell is not kept in the project, and the macro still drives the gate in current mode.
+
 Clamp on LV devices
    The clamp's pair and shunt were sg13_hv NMOS, although VOUT is the highest node they see.
    As LV NMOS the pair's tail rises to about 0.4 V, and an LV NMOS shunt driven from that level
