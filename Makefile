@@ -9,7 +9,7 @@ DEPS := build/python-deps.stamp
 # Keep matplotlib's cache out of HOME, which may be empty
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all system test unit signoff deps dark-start crossings clean
+.PHONY: all system test unit signoff deps dark-start crossings vout-spread clean
 
 all: system
 
@@ -53,6 +53,11 @@ crossings: $(DEPS)
 		fi; \
 	done; \
 	exit $$status
+
+# Print the mismatch contributions to VOUT at 10 uA, one device moved by one sigma at a time
+# The runs sit outside CI. A sample run of regulation at the same corner cross-checks the total.
+vout-spread: $(DEPS)
+	$(PYTHON) benches/vout_spread.py build/vout_spread
 
 test: unit signoff
 

@@ -30,7 +30,7 @@ rbattery cell vbat 10
 
 * Bias the regulator from the macro's own reference
 * The monitor, latch, load switch and test path are left out.
-xref vaux 0 vref nbias pbias bias_ok ptat_ref
+xref vaux 0 nbias pbias bias_ok ptat_ref
 xvref vaux 0 pbias vref vref_gen
 xselect vout vbat vaux 0 pbias nbias bias_ok supply_select
 

@@ -5,61 +5,61 @@
 * Pick the corner by the kit's oxide factor (1.04 at ss, 0.96 at ff)
 .param dark_start_corner = {sg13g2_lv_nmos_toxo > 1.03 ? 1 : (sg13g2_lv_nmos_toxo < 0.97 ? 2 : 0)}
 
-.nodeset v(xdut.bias_ok)={dark_start_corner == 1 ? 0.999988282 : (dark_start_corner == 2 ? 0.999948164 : 0.999982076)}
-.nodeset v(xdut.gate)={dark_start_corner == 1 ? 9.33685293e-06 : (dark_start_corner == 2 ? 4.17021968e-07 : 1.54818513e-06)}
-.nodeset v(xdut.irep)={dark_start_corner == 1 ? 0.112094267 : (dark_start_corner == 2 ? -2.54665094e-08 : 0.0179321888)}
-.nodeset v(xdut.ltop)={dark_start_corner == 1 ? 2.18052176e-07 : (dark_start_corner == 2 ? 3.76425005e-06 : 5.09066259e-07)}
-.nodeset v(xdut.nbias)={dark_start_corner == 1 ? 0.165590917 : (dark_start_corner == 2 ? 0.0486360022 : 0.106932312)}
-.nodeset v(xdut.pbias)={dark_start_corner == 1 ? 0.673444628 : (dark_start_corner == 2 ? 0.804488856 : 0.733918491)}
-.nodeset v(xdut.q)={dark_start_corner == 1 ? 2.61787317e-08 : (dark_start_corner == 2 ? 3.21347999e-07 : 7.76681063e-08)}
-.nodeset v(xdut.qb)={dark_start_corner == 1 ? 0.999988114 : (dark_start_corner == 2 ? 0.999919663 : 0.999981397)}
-.nodeset v(xdut.reset)={dark_start_corner == 1 ? 0.999965968 : (dark_start_corner == 2 ? 0.99986886 : 0.999947403)}
-.nodeset v(xdut.set)={dark_start_corner == 1 ? 0.000160579356 : (dark_start_corner == 2 ? 0.00137334927 : 0.000408632965)}
-.nodeset v(xdut.tap_connect)={dark_start_corner == 1 ? 0.000243379281 : (dark_start_corner == 2 ? 0.000450397129 : 0.000578758584)}
-.nodeset v(xdut.tap_release)={dark_start_corner == 1 ? 0.000174876545 : (dark_start_corner == 2 ? 0.000442721594 : 0.000404863486)}
-.nodeset v(xdut.test_copy)={dark_start_corner == 1 ? 2.33986817e-07 : (dark_start_corner == 2 ? 2.43592775e-06 : 7.20324253e-07)}
-.nodeset v(xdut.vaux)={dark_start_corner == 1 ? 0.999988566 : (dark_start_corner == 2 ? 0.999956462 : 0.999983429)}
-.nodeset v(xdut.vfb)={dark_start_corner == 1 ? -2.03117859e-05 : (dark_start_corner == 2 ? 1.75743044e-06 : 4.05636242e-07)}
-.nodeset v(xdut.vref)={dark_start_corner == 1 ? 0.498412806 : (dark_start_corner == 2 ? 0.468024504 : 0.466962341)}
-.nodeset v(xdut.xamp.bleed1)={dark_start_corner == 1 ? -4.23508318e-06 : (dark_start_corner == 2 ? 3.31881116e-08 : 2.40212736e-08)}
-.nodeset v(xdut.xamp.bleed2)={dark_start_corner == 1 ? -4.49923569e-06 : (dark_start_corner == 2 ? 2.84456389e-08 : 2.25362916e-08)}
-.nodeset v(xdut.xamp.bleed3)={dark_start_corner == 1 ? -4.49712495e-06 : (dark_start_corner == 2 ? 2.37037687e-08 : 2.03993456e-08)}
-.nodeset v(xdut.xamp.bleed4)={dark_start_corner == 1 ? -4.21423044e-06 : (dark_start_corner == 2 ? 1.89624025e-08 : 1.76117517e-08)}
-.nodeset v(xdut.xamp.bleed5)={dark_start_corner == 1 ? -3.63629731e-06 : (dark_start_corner == 2 ? 1.42214432e-08 : 1.4175322e-08)}
-.nodeset v(xdut.xamp.bleed6)={dark_start_corner == 1 ? -2.74963615e-06 : (dark_start_corner == 2 ? 9.48078396e-09 : 1.00925543e-08)}
-.nodeset v(xdut.xamp.bleed7)={dark_start_corner == 1 ? -1.54142264e-06 : (dark_start_corner == 2 ? 4.74033454e-09 : 5.36630884e-09)}
-.nodeset v(xdut.xamp.casc)={dark_start_corner == 1 ? 9.11652055e-08 : (dark_start_corner == 2 ? 3.68806522e-12 : -1.08209953e-06)}
-.nodeset v(xdut.xamp.cascmid)={dark_start_corner == 1 ? -8.23238295e-10 : (dark_start_corner == 2 ? -1.88170263e-16 : -5.87139057e-11)}
-.nodeset v(xdut.xamp.fixlow)={dark_start_corner == 1 ? 4.37225709e-09 : (dark_start_corner == 2 ? 5.56008103e-07 : 2.80852371e-07)}
-.nodeset v(xdut.xamp.fixmid)={dark_start_corner == 1 ? -6.90059323e-08 : (dark_start_corner == 2 ? 6.27509249e-07 : 3.65952164e-07)}
-.nodeset v(xdut.xamp.fold1)={dark_start_corner == 1 ? 1.91724072e-06 : (dark_start_corner == 2 ? 8.76896518e-06 : 5.64970384e-06)}
-.nodeset v(xdut.xamp.fold2)={dark_start_corner == 1 ? 9.31779499e-06 : (dark_start_corner == 2 ? 8.62597831e-06 : 5.51431697e-06)}
-.nodeset v(xdut.xamp.limit)={dark_start_corner == 1 ? 1.73384279e-08 : (dark_start_corner == 2 ? 1.54796916e-07 : 5.2248341e-08)}
-.nodeset v(xdut.xamp.nrep)={dark_start_corner == 1 ? 0.000286125198 : (dark_start_corner == 2 ? 9.71699472e-10 : -3.69491427e-06)}
-.nodeset v(xdut.xamp.out)={dark_start_corner == 1 ? -3.71917022e-06 : (dark_start_corner == 2 ? 3.79312898e-08 : 2.48535229e-08)}
-.nodeset v(xdut.xamp.pbias_in)={dark_start_corner == 1 ? -6.91527109e-08 : (dark_start_corner == 2 ? 6.26892989e-07 : 3.65929632e-07)}
-.nodeset v(xdut.xamp.repmid)={dark_start_corner == 1 ? -6.9153159e-08 : (dark_start_corner == 2 ? 6.26277355e-07 : 3.65907149e-07)}
-.nodeset v(xdut.xamp.tail)={dark_start_corner == 1 ? 0.0478939241 : (dark_start_corner == 2 ? 0.000569634512 : 0.0035080409)}
-.nodeset v(xdut.xamp.upper)={dark_start_corner == 1 ? -2.04147143e-08 : (dark_start_corner == 2 ? 3.64719108e-06 : 5.40883693e-07)}
-.nodeset v(xdut.xamp.xrepcap.1)={dark_start_corner == 1 ? 0.000286125198 : (dark_start_corner == 2 ? 9.71699472e-10 : -3.69491427e-06)}
-.nodeset v(xdut.xclamp.mid1)={dark_start_corner == 1 ? 5.94758933e-07 : (dark_start_corner == 2 ? 3.62486201e-06 : 1.46745401e-06)}
-.nodeset v(xdut.xclamp.mid2)={dark_start_corner == 1 ? 4.74265442e-07 : (dark_start_corner == 2 ? 2.90103603e-06 : 1.17404726e-06)}
-.nodeset v(xdut.xclamp.mid3)={dark_start_corner == 1 ? 2.76010889e-07 : (dark_start_corner == 2 ? 1.69273868e-06 : 6.84893983e-07)}
-.nodeset v(xdut.xclamp.out)={dark_start_corner == 1 ? 6.38911708e-07 : (dark_start_corner == 2 ? 3.86406193e-06 : 1.56504737e-06)}
-.nodeset v(xdut.xclamp.sense)={dark_start_corner == 1 ? 1.28717092e-05 : (dark_start_corner == 2 ? 3.22818901e-06 : 2.7101885e-07)}
-.nodeset v(xdut.xclamp.tail)={dark_start_corner == 1 ? 6.37488563e-07 : (dark_start_corner == 2 ? 3.86419867e-06 : 1.56511075e-06)}
-.nodeset v(xdut.xconnect.first)={dark_start_corner == 1 ? 0.999984467 : (dark_start_corner == 2 ? 0.999926923 : 0.999971205)}
-.nodeset v(xdut.xconnect.mirror)={dark_start_corner == 1 ? 0.701552968 : (dark_start_corner == 2 ? 0.824742376 : 0.76164838)}
-.nodeset v(xdut.xconnect.stack)={dark_start_corner == 1 ? 8.02017386e-05 : (dark_start_corner == 2 ? 0.000679784285 : 0.000203672257)}
-.nodeset v(xdut.xconnect.tail)={dark_start_corner == 1 ? 0.286542582 : (dark_start_corner == 2 ? 0.332652659 : 0.297525441)}
-.nodeset v(xdut.xdivider.nbot1)={dark_start_corner == 1 ? -1.53088822e-05 : (dark_start_corner == 2 ? 1.316863e-06 : 3.0318917e-07)}
-.nodeset v(xdut.xdivider.nbot2)={dark_start_corner == 1 ? -1.02417446e-05 : (dark_start_corner == 2 ? 8.7733245e-07 : 2.01628826e-07)}
-.nodeset v(xdut.xdivider.nbot3)={dark_start_corner == 1 ? -5.13163686e-06 : (dark_start_corner == 2 ? 4.38493341e-07 : 1.00664606e-07)}
-.nodeset v(xdut.xdivider.ntop1)={dark_start_corner == 1 ? -4.98266739e-06 : (dark_start_corner == 2 ? 2.83735494e-06 : 4.09383679e-07)}
-.nodeset v(xdut.xdivider.ntop2)={dark_start_corner == 1 ? -1.01424625e-05 : (dark_start_corner == 2 ? 2.47541959e-06 : 4.07295955e-07)}
-.nodeset v(xdut.xdivider.ntop3)={dark_start_corner == 1 ? -1.52592504e-05 : (dark_start_corner == 2 ? 2.11556039e-06 : 4.05979057e-07)}
-.nodeset v(xdut.xdivider.xcbot.1)={dark_start_corner == 1 ? -2.03117859e-05 : (dark_start_corner == 2 ? 1.75743044e-06 : 4.05636242e-07)}
-.nodeset v(xdut.xdivider.xctop.1)={dark_start_corner == 1 ? 1.9871243e-07 : (dark_start_corner == 2 ? 3.20171297e-06 : 4.12033048e-07)}
+.nodeset v(xdut.bias_ok)={dark_start_corner == 1 ? 0.999986376 : (dark_start_corner == 2 ? 0.999944175 : 0.999979617)}
+.nodeset v(xdut.gate)={dark_start_corner == 1 ? 8.65120603e-06 : (dark_start_corner == 2 ? 4.18944925e-07 : 1.52242432e-06)}
+.nodeset v(xdut.irep)={dark_start_corner == 1 ? 0.103903721 : (dark_start_corner == 2 ? -4.84170556e-08 : 0.0176186044)}
+.nodeset v(xdut.ltop)={dark_start_corner == 1 ? 2.18039926e-07 : (dark_start_corner == 2 ? 3.76432783e-06 : 5.09130894e-07)}
+.nodeset v(xdut.nbias)={dark_start_corner == 1 ? 0.165483988 : (dark_start_corner == 2 ? 0.048905513 : 0.106855055)}
+.nodeset v(xdut.pbias)={dark_start_corner == 1 ? 0.67360095 : (dark_start_corner == 2 ? 0.804281404 : 0.734063278)}
+.nodeset v(xdut.q)={dark_start_corner == 1 ? 2.61786658e-08 : (dark_start_corner == 2 ? 3.21345518e-07 : 7.76677206e-08)}
+.nodeset v(xdut.qb)={dark_start_corner == 1 ? 0.999986208 : (dark_start_corner == 2 ? 0.999915661 : 0.999978943)}
+.nodeset v(xdut.reset)={dark_start_corner == 1 ? 0.999964147 : (dark_start_corner == 2 ? 0.999864243 : 0.999945039)}
+.nodeset v(xdut.set)={dark_start_corner == 1 ? 0.000161169119 : (dark_start_corner == 2 ? 0.0013635455 : 0.000409610118)}
+.nodeset v(xdut.tap_connect)={dark_start_corner == 1 ? 0.000248335649 : (dark_start_corner == 2 ? 0.00044992146 : 0.000575739757)}
+.nodeset v(xdut.tap_release)={dark_start_corner == 1 ? 0.000173495026 : (dark_start_corner == 2 ? 0.000442409773 : 0.000404777856)}
+.nodeset v(xdut.test_copy)={dark_start_corner == 1 ? 2.34813022e-07 : (dark_start_corner == 2 ? 2.42122453e-06 : 7.21798713e-07)}
+.nodeset v(xdut.vaux)={dark_start_corner == 1 ? 0.99998666 : (dark_start_corner == 2 ? 0.99995246 : 0.999980975)}
+.nodeset v(xdut.vfb)={dark_start_corner == 1 ? -1.25853738e-05 : (dark_start_corner == 2 ? 1.75536663e-06 : 4.06189494e-07)}
+.nodeset v(xdut.vref)={dark_start_corner == 1 ? 0.475053241 : (dark_start_corner == 2 ? 0.463651959 : 0.450680431)}
+.nodeset v(xdut.xamp.bleed1)={dark_start_corner == 1 ? -6.09976849e-06 : (dark_start_corner == 2 ? 3.26676989e-08 : 2.32723172e-08)}
+.nodeset v(xdut.xamp.bleed2)={dark_start_corner == 1 ? -6.00319102e-06 : (dark_start_corner == 2 ? 2.79981813e-08 : 2.18434427e-08)}
+.nodeset v(xdut.xamp.bleed3)={dark_start_corner == 1 ? -5.65852187e-06 : (dark_start_corner == 2 ? 2.33296945e-08 : 1.97796676e-08)}
+.nodeset v(xdut.xamp.bleed4)={dark_start_corner == 1 ? -5.05910047e-06 : (dark_start_corner == 2 ? 1.86621655e-08 : 1.7082416e-08)}
+.nodeset v(xdut.xamp.bleed5)={dark_start_corner == 1 ? -4.19872591e-06 : (dark_start_corner == 2 ? 1.39955045e-08 : 1.37534308e-08)}
+.nodeset v(xdut.xamp.bleed6)={dark_start_corner == 1 ? -3.07181002e-06 : (dark_start_corner == 2 ? 9.32963717e-09 : 9.795005e-09)}
+.nodeset v(xdut.xamp.bleed7)={dark_start_corner == 1 ? -1.67353222e-06 : (dark_start_corner == 2 ? 4.66449442e-09 : 5.20956007e-09)}
+.nodeset v(xdut.xamp.casc)={dark_start_corner == 1 ? 4.89942663e-09 : (dark_start_corner == 2 ? -2.46089743e-11 : -1.13275817e-06)}
+.nodeset v(xdut.xamp.cascmid)={dark_start_corner == 1 ? -3.70548607e-10 : (dark_start_corner == 2 ? -3.34823903e-14 : -6.14221274e-11)}
+.nodeset v(xdut.xamp.fixlow)={dark_start_corner == 1 ? 4.27737374e-08 : (dark_start_corner == 2 ? 5.58153515e-07 : 2.80841103e-07)}
+.nodeset v(xdut.xamp.fixmid)={dark_start_corner == 1 ? 7.74832023e-09 : (dark_start_corner == 2 ? 6.30601055e-07 : 3.65937637e-07)}
+.nodeset v(xdut.xamp.fold1)={dark_start_corner == 1 ? 1.83367829e-06 : (dark_start_corner == 2 ? 8.63435691e-06 : 5.40630727e-06)}
+.nodeset v(xdut.xamp.fold2)={dark_start_corner == 1 ? 6.57195912e-06 : (dark_start_corner == 2 ? 8.49335884e-06 : 5.27803371e-06)}
+.nodeset v(xdut.xamp.limit)={dark_start_corner == 1 ? 1.73471449e-08 : (dark_start_corner == 2 ? 1.55199514e-07 : 5.22416853e-08)}
+.nodeset v(xdut.xamp.nrep)={dark_start_corner == 1 ? 0.000240562725 : (dark_start_corner == 2 ? 8.52275342e-10 : -3.61436119e-06)}
+.nodeset v(xdut.xamp.out)={dark_start_corner == 1 ? -5.95523178e-06 : (dark_start_corner == 2 ? 3.73383541e-08 : 2.40652358e-08)}
+.nodeset v(xdut.xamp.pbias_in)={dark_start_corner == 1 ? 7.65201179e-09 : (dark_start_corner == 2 ? 6.29981705e-07 : 3.6591516e-07)}
+.nodeset v(xdut.xamp.repmid)={dark_start_corner == 1 ? 7.65138085e-09 : (dark_start_corner == 2 ? 6.29363034e-07 : 3.65892678e-07)}
+.nodeset v(xdut.xamp.tail)={dark_start_corner == 1 ? 0.0395739816 : (dark_start_corner == 2 ? 0.000562875954 : 0.00335478115)}
+.nodeset v(xdut.xamp.upper)={dark_start_corner == 1 ? -9.76613627e-08 : (dark_start_corner == 2 ? 3.59131434e-06 : 5.38925247e-07)}
+.nodeset v(xdut.xamp.xrepcap.1)={dark_start_corner == 1 ? 0.000240562725 : (dark_start_corner == 2 ? 8.52275343e-10 : -3.61436119e-06)}
+.nodeset v(xdut.xclamp.mid1)={dark_start_corner == 1 ? 5.86327897e-07 : (dark_start_corner == 2 ? 3.63310715e-06 : 1.46775413e-06)}
+.nodeset v(xdut.xclamp.mid2)={dark_start_corner == 1 ? 4.68684692e-07 : (dark_start_corner == 2 ? 2.90773451e-06 : 1.1742393e-06)}
+.nodeset v(xdut.xclamp.mid3)={dark_start_corner == 1 ? 2.73241857e-07 : (dark_start_corner == 2 ? 1.69668815e-06 : 6.84985987e-07)}
+.nodeset v(xdut.xclamp.out)={dark_start_corner == 1 ? 6.26866359e-07 : (dark_start_corner == 2 ? 3.87262841e-06 : 1.56545088e-06)}
+.nodeset v(xdut.xclamp.sense)={dark_start_corner == 1 ? 7.14076798e-06 : (dark_start_corner == 2 ? 3.22867877e-06 : 2.67352096e-07)}
+.nodeset v(xdut.xclamp.tail)={dark_start_corner == 1 ? 6.26171311e-07 : (dark_start_corner == 2 ? 3.8727865e-06 : 1.56552724e-06)}
+.nodeset v(xdut.xconnect.first)={dark_start_corner == 1 ? 0.999982488 : (dark_start_corner == 2 ? 0.99992303 : 0.999968612)}
+.nodeset v(xdut.xconnect.mirror)={dark_start_corner == 1 ? 0.702112848 : (dark_start_corner == 2 ? 0.8245631 : 0.762044969)}
+.nodeset v(xdut.xconnect.stack)={dark_start_corner == 1 ? 8.04957008e-05 : (dark_start_corner == 2 ? 0.000674987557 : 0.000204157224)}
+.nodeset v(xdut.xconnect.tail)={dark_start_corner == 1 ? 0.266523964 : (dark_start_corner == 2 ? 0.328634536 : 0.283575755)}
+.nodeset v(xdut.xdivider.nbot1)={dark_start_corner == 1 ? -9.48125067e-06 : (dark_start_corner == 2 ? 1.31534476e-06 : 3.0373064e-07)}
+.nodeset v(xdut.xdivider.nbot2)={dark_start_corner == 1 ? -6.34099831e-06 : (dark_start_corner == 2 ? 8.76331425e-07 : 2.02053458e-07)}
+.nodeset v(xdut.xdivider.nbot3)={dark_start_corner == 1 ? -3.17656054e-06 : (dark_start_corner == 2 ? 4.37995655e-07 : 1.00896629e-07)}
+.nodeset v(xdut.xdivider.ntop1)={dark_start_corner == 1 ? -3.02759983e-06 : (dark_start_corner == 2 ? 2.83692916e-06 : 4.09666588e-07)}
+.nodeset v(xdut.xdivider.ntop2)={dark_start_corner == 1 ? -6.24172208e-06 : (dark_start_corner == 2 ? 2.47446654e-06 : 4.07754516e-07)}
+.nodeset v(xdut.xdivider.ntop3)={dark_start_corner == 1 ? -9.43162182e-06 : (dark_start_corner == 2 ? 2.11406614e-06 : 4.06537492e-07)}
+.nodeset v(xdut.xdivider.xcbot.1)={dark_start_corner == 1 ? -1.25853738e-05 : (dark_start_corner == 2 ? 1.75536663e-06 : 4.06189494e-07)}
+.nodeset v(xdut.xdivider.xctop.1)={dark_start_corner == 1 ? 1.98700814e-07 : (dark_start_corner == 2 ? 3.20180875e-06 : 4.12100883e-07)}
 .nodeset v(xdut.xdivider.xrbot1.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
 .nodeset v(xdut.xdivider.xrbot2.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
 .nodeset v(xdut.xdivider.xrbot3.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
@@ -68,93 +68,103 @@
 .nodeset v(xdut.xdivider.xrtop2.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
 .nodeset v(xdut.xdivider.xrtop3.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
 .nodeset v(xdut.xdivider.xrtop4.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
-.nodeset v(xdut.xladder.c1)={dark_start_corner == 1 ? 4.41181414e-05 : (dark_start_corner == 2 ? 9.00792675e-05 : 0.000115245501)}
-.nodeset v(xdut.xladder.c2)={dark_start_corner == 1 ? 8.94105454e-05 : (dark_start_corner == 2 ? 0.000180158575 : 0.000230617601)}
-.nodeset v(xdut.xladder.c3)={dark_start_corner == 1 ? 0.00013701872 : (dark_start_corner == 2 ? 0.000270237947 : 0.000346242809)}
-.nodeset v(xdut.xladder.c4)={dark_start_corner == 1 ? 0.000188020289 : (dark_start_corner == 2 ? 0.000360317458 : 0.000462247602)}
-.nodeset v(xdut.xladder.c6)={dark_start_corner == 1 ? 0.000159373782 : (dark_start_corner == 2 ? 0.000301519332 : 0.000385654402)}
-.nodeset v(xdut.xladder.c7)={dark_start_corner == 1 ? 7.89130215e-05 : (dark_start_corner == 2 ? 0.000152641714 : 0.000192975318)}
-.nodeset v(xdut.xladder.r1)={dark_start_corner == 1 ? 2.52561798e-05 : (dark_start_corner == 2 ? 8.85428335e-05 : 7.97793072e-05)}
-.nodeset v(xdut.xladder.r2)={dark_start_corner == 1 ? 5.30763907e-05 : (dark_start_corner == 2 ? 0.000177086033 : 0.000159857243)}
-.nodeset v(xdut.xladder.r3)={dark_start_corner == 1 ? 8.59305121e-05 : (dark_start_corner == 2 ? 0.000265629991 : 0.000240532297)}
-.nodeset v(xdut.xladder.r4)={dark_start_corner == 1 ? 0.000126012212 : (dark_start_corner == 2 ? 0.000354175061 : 0.000322102083)}
-.nodeset v(xdut.xladder.xcca.1)={dark_start_corner == 1 ? 2.1805218e-07 : (dark_start_corner == 2 ? 3.76425005e-06 : 5.09066273e-07)}
-.nodeset v(xdut.xladder.xccb.1)={dark_start_corner == 1 ? 0.000243379281 : (dark_start_corner == 2 ? 0.000450397129 : 0.000578758584)}
-.nodeset v(xdut.xladder.xcra.1)={dark_start_corner == 1 ? 2.18052179e-07 : (dark_start_corner == 2 ? 3.76425005e-06 : 5.09066272e-07)}
-.nodeset v(xdut.xladder.xcrb.1)={dark_start_corner == 1 ? 0.000174876545 : (dark_start_corner == 2 ? 0.000442721594 : 0.000404863486)}
-.nodeset v(xdut.xlatch.clear)={dark_start_corner == 1 ? 0.999988477 : (dark_start_corner == 2 ? 0.999947887 : 0.999983041)}
-.nodeset v(xdut.xlatch.clear_mid)={dark_start_corner == 1 ? 2.07832601e-10 : (dark_start_corner == 2 ? 9.78227457e-07 : 1.22356039e-08)}
-.nodeset v(xdut.xlatch.gate_mid)={dark_start_corner == 1 ? 0.988442178 : (dark_start_corner == 2 ? 0.979010589 : 0.98178791)}
-.nodeset v(xdut.xlatch.q_mid)={dark_start_corner == 1 ? 0.415143986 : (dark_start_corner == 2 ? 0.978999071 : 0.981787244)}
-.nodeset v(xdut.xlatch.qb_mid)={dark_start_corner == 1 ? 0.999988258 : (dark_start_corner == 2 ? 0.999937117 : 0.99998214)}
-.nodeset v(xdut.xlatch.reset_n)={dark_start_corner == 1 ? 2.60629237e-08 : (dark_start_corner == 2 ? 4.80510332e-07 : 7.99400745e-08)}
-.nodeset v(xdut.xlatch.set_gated)={dark_start_corner == 1 ? 1.30775616e-08 : (dark_start_corner == 2 ? 1.8654449e-07 : 3.90815001e-08)}
-.nodeset v(xdut.xlatch.set_n)={dark_start_corner == 1 ? 0.999988481 : (dark_start_corner == 2 ? 0.999947721 : 0.999983057)}
-.nodeset v(xdut.xpass.xbypass.1)={dark_start_corner == 1 ? 1.12821059e-12 : (dark_start_corner == 2 ? 1.13693756e-11 : 7.25001545e-13)}
-.nodeset v(xdut.xref.detect)={dark_start_corner == 1 ? 0.999968444 : (dark_start_corner == 2 ? 0.999858323 : 0.99994949)}
-.nodeset v(xdut.xref.detect_1)={dark_start_corner == 1 ? 0.00825006999 : (dark_start_corner == 2 ? 0.0103130903 : 0.00901503984)}
-.nodeset v(xdut.xref.detect_2)={dark_start_corner == 1 ? 0.0205725972 : (dark_start_corner == 2 ? 0.0254938009 : 0.0224098814)}
-.nodeset v(xdut.xref.detect_3)={dark_start_corner == 1 ? 0.0456551077 : (dark_start_corner == 2 ? 0.0553118481 : 0.0492696754)}
-.nodeset v(xdut.xref.detect_n)={dark_start_corner == 1 ? 0.0002287624 : (dark_start_corner == 2 ? 0.00241088849 : 0.000735243799)}
-.nodeset v(xdut.xref.hyst)={dark_start_corner == 1 ? 0.125575314 : (dark_start_corner == 2 ? 0.197332821 : 0.147992509)}
-.nodeset v(xdut.xref.ptat)={dark_start_corner == 1 ? 0.0599625041 : (dark_start_corner == 2 ? 0.0847143695 : 0.0674252891)}
-.nodeset v(xdut.xref.sense)={dark_start_corner == 1 ? 0.151841014 : (dark_start_corner == 2 ? 0.285504408 : 0.189411569)}
-.nodeset v(xdut.xref.sense_mid)={dark_start_corner == 1 ? 0.983192711 : (dark_start_corner == 2 ? 0.978265744 : 0.981364174)}
-.nodeset v(xdut.xref.start)={dark_start_corner == 1 ? 0.999982815 : (dark_start_corner == 2 ? 0.997614342 : 0.999859686)}
-.nodeset v(xdut.xref.starve)={dark_start_corner == 1 ? 0.000228715332 : (dark_start_corner == 2 ? 0.00240914221 : 0.000735030992)}
-.nodeset v(xdut.xref.valid)={dark_start_corner == 1 ? 0.125584848 : (dark_start_corner == 2 ? 0.197368184 : 0.148007946)}
-.nodeset v(xdut.xref.xc1.1)={dark_start_corner == 1 ? 0.999982815 : (dark_start_corner == 2 ? 0.997614342 : 0.999859686)}
-.nodeset v(xdut.xref.xc2.1)={dark_start_corner == 1 ? 0.999988566 : (dark_start_corner == 2 ? 0.999956462 : 0.999983429)}
-.nodeset v(xdut.xref.xc3.1)={dark_start_corner == 1 ? 0.999968444 : (dark_start_corner == 2 ? 0.999858323 : 0.99994949)}
-.nodeset v(xdut.xref.xc4.1)={dark_start_corner == 1 ? 0.999988282 : (dark_start_corner == 2 ? 0.999948164 : 0.999982076)}
+.nodeset v(xdut.xladder.c1)={dark_start_corner == 1 ? 4.54833986e-05 : (dark_start_corner == 2 ? 8.9984115e-05 : 0.000114642644)}
+.nodeset v(xdut.xladder.c2)={dark_start_corner == 1 ? 9.20491278e-05 : (dark_start_corner == 2 ? 0.000179968279 : 0.000229411689)}
+.nodeset v(xdut.xladder.c3)={dark_start_corner == 1 ? 0.000140745892 : (dark_start_corner == 2 ? 0.000269952522 : 0.0003444335)}
+.nodeset v(xdut.xladder.c4)={dark_start_corner == 1 ? 0.000192552742 : (dark_start_corner == 2 ? 0.000359936896 : 0.000459834167)}
+.nodeset v(xdut.xladder.c6)={dark_start_corner == 1 ? 0.000162948184 : (dark_start_corner == 2 ? 0.000301202256 : 0.000383642349)}
+.nodeset v(xdut.xladder.c7)={dark_start_corner == 1 ? 8.07822268e-05 : (dark_start_corner == 2 ? 0.000152483221 : 0.000191969502)}
+.nodeset v(xdut.xladder.r1)={dark_start_corner == 1 ? 2.49742465e-05 : (dark_start_corner == 2 ? 8.84804706e-05 : 7.976295e-05)}
+.nodeset v(xdut.xladder.r2)={dark_start_corner == 1 ? 5.25067152e-05 : (dark_start_corner == 2 ? 0.000176961308 : 0.000159824423)}
+.nodeset v(xdut.xladder.r3)={dark_start_corner == 1 ? 8.50680861e-05 : (dark_start_corner == 2 ? 0.00026544288 : 0.000240482261)}
+.nodeset v(xdut.xladder.r4)={dark_start_corner == 1 ? 0.000124866624 : (dark_start_corner == 2 ? 0.00035392558 : 0.000322034445)}
+.nodeset v(xdut.xladder.xcca.1)={dark_start_corner == 1 ? 2.1803993e-07 : (dark_start_corner == 2 ? 3.76432783e-06 : 5.09130908e-07)}
+.nodeset v(xdut.xladder.xccb.1)={dark_start_corner == 1 ? 0.000248335649 : (dark_start_corner == 2 ? 0.00044992146 : 0.000575739757)}
+.nodeset v(xdut.xladder.xcra.1)={dark_start_corner == 1 ? 2.18039929e-07 : (dark_start_corner == 2 ? 3.76432783e-06 : 5.09130906e-07)}
+.nodeset v(xdut.xladder.xcrb.1)={dark_start_corner == 1 ? 0.000173495026 : (dark_start_corner == 2 ? 0.000442409773 : 0.000404777856)}
+.nodeset v(xdut.xlatch.clear)={dark_start_corner == 1 ? 0.999986571 : (dark_start_corner == 2 ? 0.999943885 : 0.999980586)}
+.nodeset v(xdut.xlatch.clear_mid)={dark_start_corner == 1 ? 2.07831317e-10 : (dark_start_corner == 2 ? 9.78230572e-07 : 1.22356386e-08)}
+.nodeset v(xdut.xlatch.gate_mid)={dark_start_corner == 1 ? 0.877901787 : (dark_start_corner == 2 ? 0.979006587 : 0.981785456)}
+.nodeset v(xdut.xlatch.q_mid)={dark_start_corner == 1 ? 0.415140162 : (dark_start_corner == 2 ? 0.978995069 : 0.98178479)}
+.nodeset v(xdut.xlatch.qb_mid)={dark_start_corner == 1 ? 0.999986352 : (dark_start_corner == 2 ? 0.999933115 : 0.999979686)}
+.nodeset v(xdut.xlatch.reset_n)={dark_start_corner == 1 ? 2.60628522e-08 : (dark_start_corner == 2 ? 4.80512797e-07 : 7.99396888e-08)}
+.nodeset v(xdut.xlatch.set_gated)={dark_start_corner == 1 ? 1.30293583e-08 : (dark_start_corner == 2 ? 1.86543411e-07 : 3.90813116e-08)}
+.nodeset v(xdut.xlatch.set_n)={dark_start_corner == 1 ? 0.999986575 : (dark_start_corner == 2 ? 0.999943721 : 0.999980603)}
+.nodeset v(xdut.xpass.xbypass.1)={dark_start_corner == 1 ? 7.9487922e-13 : (dark_start_corner == 2 ? 1.13612859e-11 : 7.06828571e-13)}
+.nodeset v(xdut.xref.copy_1)={dark_start_corner == 1 ? 0.973475721 : (dark_start_corner == 2 ? 0.965807431 : 0.970619311)}
+.nodeset v(xdut.xref.copy_2)={dark_start_corner == 1 ? 0.990098335 : (dark_start_corner == 2 ? 0.987117952 : 0.989002477)}
+.nodeset v(xdut.xref.detect)={dark_start_corner == 1 ? 0.999966404 : (dark_start_corner == 2 ? 0.999853681 : 0.999946858)}
+.nodeset v(xdut.xref.detect_1)={dark_start_corner == 1 ? 0.00824976167 : (dark_start_corner == 2 ? 0.0103152349 : 0.00901472988)}
+.nodeset v(xdut.xref.detect_2)={dark_start_corner == 1 ? 0.0205719243 : (dark_start_corner == 2 ? 0.0254982612 : 0.022409216)}
+.nodeset v(xdut.xref.detect_3)={dark_start_corner == 1 ? 0.0456537387 : (dark_start_corner == 2 ? 0.0553194118 : 0.0492684012)}
+.nodeset v(xdut.xref.detect_n)={dark_start_corner == 1 ? 0.000229603139 : (dark_start_corner == 2 ? 0.00239348693 : 0.000737007157)}
+.nodeset v(xdut.xref.diode_copy)={dark_start_corner == 1 ? 0.271194917 : (dark_start_corner == 2 ? 0.191677396 : 0.223955319)}
+.nodeset v(xdut.xref.hyst)={dark_start_corner == 1 ? 0.124059858 : (dark_start_corner == 2 ? 0.198703811 : 0.145999263)}
+.nodeset v(xdut.xref.pbias_1)={dark_start_corner == 1 ? 0.973534123 : (dark_start_corner == 2 ? 0.96597174 : 0.970706034)}
+.nodeset v(xdut.xref.pbias_2)={dark_start_corner == 1 ? 0.990113225 : (dark_start_corner == 2 ? 0.987160411 : 0.98902468)}
+.nodeset v(xdut.xref.ptat)={dark_start_corner == 1 ? 0.0543354869 : (dark_start_corner == 2 ? 0.0778671844 : 0.0612676669)}
+.nodeset v(xdut.xref.ptat_1)={dark_start_corner == 1 ? 0.0769109051 : (dark_start_corner == 2 ? 0.105777439 : 0.0859846048)}
+.nodeset v(xdut.xref.sense)={dark_start_corner == 1 ? 0.156496364 : (dark_start_corner == 2 ? 0.285556862 : 0.193167418)}
+.nodeset v(xdut.xref.sense_mid)={dark_start_corner == 1 ? 0.983193831 : (dark_start_corner == 2 ? 0.978255425 : 0.98136519)}
+.nodeset v(xdut.xref.start)={dark_start_corner == 1 ? 0.999980857 : (dark_start_corner == 2 ? 0.997622264 : 0.999856693)}
+.nodeset v(xdut.xref.starve)={dark_start_corner == 1 ? 0.000229556072 : (dark_start_corner == 2 ? 0.0023917406 : 0.000736794353)}
+.nodeset v(xdut.xref.valid)={dark_start_corner == 1 ? 0.124069245 : (dark_start_corner == 2 ? 0.198739522 : 0.146014429)}
+.nodeset v(xdut.xref.vref_copy)={dark_start_corner == 1 ? 0.473340746 : (dark_start_corner == 2 ? 0.472227369 : 0.44914074)}
+.nodeset v(xdut.xref.xc1.1)={dark_start_corner == 1 ? 0.999980857 : (dark_start_corner == 2 ? 0.997622264 : 0.999856693)}
+.nodeset v(xdut.xref.xc2.1)={dark_start_corner == 1 ? 0.99998666 : (dark_start_corner == 2 ? 0.99995246 : 0.999980975)}
+.nodeset v(xdut.xref.xc3.1)={dark_start_corner == 1 ? 0.999966404 : (dark_start_corner == 2 ? 0.999853681 : 0.999946858)}
+.nodeset v(xdut.xref.xc4.1)={dark_start_corner == 1 ? 0.999986376 : (dark_start_corner == 2 ? 0.999944175 : 0.999979617)}
 .nodeset v(xdut.xref.xr1.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
 .nodeset v(xdut.xref.xr2.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
 .nodeset v(xdut.xref.xr3.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
-.nodeset v(xdut.xrelease.first)={dark_start_corner == 1 ? 0.000644138115 : (dark_start_corner == 2 ? 0.0103737525 : 0.00250349053)}
-.nodeset v(xdut.xrelease.mirror)={dark_start_corner == 1 ? 0.867154441 : (dark_start_corner == 2 ? 0.916222509 : 0.886502873)}
-.nodeset v(xdut.xrelease.stack)={dark_start_corner == 1 ? 0.0252774496 : (dark_start_corner == 2 ? 0.0302605183 : 0.0271102437)}
-.nodeset v(xdut.xrelease.tail)={dark_start_corner == 1 ? 0.000638656179 : (dark_start_corner == 2 ? 0.0101633335 : 0.00247449448)}
-.nodeset v(xdut.xselect.common)={dark_start_corner == 1 ? 0.755614694 : (dark_start_corner == 2 ? 0.897667032 : 0.822844962)}
-.nodeset v(xdut.xselect.extra_bat)={dark_start_corner == 1 ? 0.755616727 : (dark_start_corner == 2 ? 0.897672231 : 0.822847452)}
-.nodeset v(xdut.xselect.extra_out)={dark_start_corner == 1 ? 0.280022758 : (dark_start_corner == 2 ? 0.164880739 : 0.274998054)}
-.nodeset v(xdut.xselect.gate_bat)={dark_start_corner == 1 ? 7.15404849e-08 : (dark_start_corner == 2 ? 1.32691279e-06 : 2.30257451e-07)}
-.nodeset v(xdut.xselect.gate_bat_low)={dark_start_corner == 1 ? 4.78474654e-08 : (dark_start_corner == 2 ? 8.87488155e-07 : 1.54091956e-07)}
-.nodeset v(xdut.xselect.gate_bat_mid)={dark_start_corner == 1 ? 0.491043018 : (dark_start_corner == 2 ? 0.979000324 : 0.981787451)}
-.nodeset v(xdut.xselect.gate_out)={dark_start_corner == 1 ? 0.999988211 : (dark_start_corner == 2 ? 0.999922173 : 0.999981876)}
-.nodeset v(xdut.xselect.gate_out_low)={dark_start_corner == 1 ? 2.6185686e-10 : (dark_start_corner == 2 ? 1.95351113e-06 : 2.3884267e-08)}
-.nodeset v(xdut.xselect.gate_out_mid)={dark_start_corner == 1 ? 0.999988307 : (dark_start_corner == 2 ? 0.999938372 : 0.99998238)}
-.nodeset v(xdut.xselect.sense)={dark_start_corner == 1 ? 0.000432605278 : (dark_start_corner == 2 ? 0.00234907373 : 0.00116106874)}
-.nodeset v(xdut.xselect.sense_buf)={dark_start_corner == 1 ? 2.60612752e-08 : (dark_start_corner == 2 ? 4.79995073e-07 : 7.99295115e-08)}
-.nodeset v(xdut.xselect.sense_n)={dark_start_corner == 1 ? 0.999988471 : (dark_start_corner == 2 ? 0.999947305 : 0.999983013)}
-.nodeset v(xdut.xselect.sinkbat1)={dark_start_corner == 1 ? 0.00808220137 : (dark_start_corner == 2 ? 0.0102377987 : 0.00889136785)}
-.nodeset v(xdut.xselect.sinkbat2)={dark_start_corner == 1 ? 0.0200298729 : (dark_start_corner == 2 ? 0.0252536789 : 0.0220118516)}
-.nodeset v(xdut.xselect.sinkbat3)={dark_start_corner == 1 ? 0.0435276788 : (dark_start_corner == 2 ? 0.0544070087 : 0.0477337154)}
-.nodeset v(xdut.xselect.sinkout1)={dark_start_corner == 1 ? 0.000107579242 : (dark_start_corner == 2 ? 0.000572509687 : 0.000286095159)}
-.nodeset v(xdut.xselect.sinkout2)={dark_start_corner == 1 ? 0.0002155377 : (dark_start_corner == 2 ? 0.00115461653 : 0.000574932885)}
-.nodeset v(xdut.xselect.sinkout3)={dark_start_corner == 1 ? 0.000323878617 : (dark_start_corner == 2 ? 0.00174667855 : 0.000866570902)}
-.nodeset v(xdut.xselect.xhold.1)={dark_start_corner == 1 ? 0.999988566 : (dark_start_corner == 2 ? 0.999956462 : 0.999983429)}
-.nodeset v(xdut.xswitch.bat_off)={dark_start_corner == 1 ? 2.59927735e-08 : (dark_start_corner == 2 ? 4.7799003e-07 : 7.95873286e-08)}
-.nodeset v(xdut.xswitch.bat_on)={dark_start_corner == 1 ? 0.999988561 : (dark_start_corner == 2 ? 0.999952277 : 0.999983334)}
-.nodeset v(xdut.xswitch.bat_stack)={dark_start_corner == 1 ? 0.019420992 : (dark_start_corner == 2 ? 0.0247080666 : 0.0211922024)}
-.nodeset v(xdut.xswitch.gate_bat)={dark_start_corner == 1 ? 2.07538308e-07 : (dark_start_corner == 2 ? 3.15341658e-06 : 7.29082354e-07)}
-.nodeset v(xdut.xswitch.gate_bat_mid)={dark_start_corner == 1 ? 1.0475534e-07 : (dark_start_corner == 2 ? 1.59889444e-06 : 3.68955335e-07)}
-.nodeset v(xdut.xswitch.gate_out)={dark_start_corner == 1 ? 0.999982287 : (dark_start_corner == 2 ? 0.99980891 : 0.999954992)}
-.nodeset v(xdut.xswitch.gate_out_mid)={dark_start_corner == 1 ? 0.0392007649 : (dark_start_corner == 2 ? 0.052092123 : 0.0476161234)}
-.nodeset v(xdut.xswitch.middle)={dark_start_corner == 1 ? 1.79347544e-06 : (dark_start_corner == 2 ? 0.000689728226 : 2.2126402e-05)}
-.nodeset v(xdut.xswitch.out_off)={dark_start_corner == 1 ? 0.999988425 : (dark_start_corner == 2 ? 0.999946511 : 0.999982784)}
-.nodeset v(xdut.xswitch.out_on)={dark_start_corner == 1 ? 3.0667887e-06 : (dark_start_corner == 2 ? 0.000211768091 : 1.60937248e-05)}
-.nodeset v(xdut.xswitch.out_stack)={dark_start_corner == 1 ? 2.02046941e-06 : (dark_start_corner == 2 ? 0.000119907338 : 1.05548296e-05)}
-.nodeset v(xdut.xswitch.ready_mid)={dark_start_corner == 1 ? 4.87665966e-07 : (dark_start_corner == 2 ? 2.73665448e-05 : 2.65147766e-06)}
-.nodeset v(xdut.xswitch.ready_n)={dark_start_corner == 1 ? 0.999988481 : (dark_start_corner == 2 ? 0.999947931 : 0.999983056)}
-.nodeset v(xdut.xtest.cascode)={dark_start_corner == 1 ? 2.19220905e-08 : (dark_start_corner == 2 ? 1.2923855e-06 : 1.22885372e-07)}
-.nodeset v(xdut.xtest.fold)={dark_start_corner == 1 ? 0.000109078955 : (dark_start_corner == 2 ? 0.000353259591 : 5.11790066e-05)}
-.nodeset v(xdut.xtest.head)={dark_start_corner == 1 ? 0.19509566 : (dark_start_corner == 2 ? 0.196069865 : 0.191375382)}
-.nodeset v(xdut.xtest.mirror)={dark_start_corner == 1 ? 3.06531595e-06 : (dark_start_corner == 2 ? 0.000607074183 : 3.61849754e-05)}
-.nodeset v(xdut.xtest.pull)={dark_start_corner == 1 ? 4.19041988e-08 : (dark_start_corner == 2 ? 2.81476605e-07 : 1.08496569e-07)}
-.nodeset v(xdut.xtest.switched)={dark_start_corner == 1 ? 5.43209293e-05 : (dark_start_corner == 2 ? 4.96580233e-06 : 9.18697465e-06)}
-.nodeset v(xdut.xtest.tail)={dark_start_corner == 1 ? 0.16727485 : (dark_start_corner == 2 ? 0.163962201 : 0.163715656)}
-.nodeset v(xdut.xtest.test_n)={dark_start_corner == 1 ? 0.999988181 : (dark_start_corner == 2 ? 0.99994552 : 0.9999816)}
-.nodeset v(xdut.xtest.test_on)={dark_start_corner == 1 ? 2.22739199e-08 : (dark_start_corner == 2 ? 1.38913855e-06 : 1.24955639e-07)}
-.nodeset v(xdut.xtest.xc1.1)={dark_start_corner == 1 ? 2.19220905e-08 : (dark_start_corner == 2 ? 1.2923855e-06 : 1.22885372e-07)}
-.nodeset v(xdut.xvref.diode)={dark_start_corner == 1 ? 0.283166687 : (dark_start_corner == 2 ? 0.191067743 : 0.231483801)}
+.nodeset v(xdut.xref.xr4.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}
+.nodeset v(xdut.xrelease.first)={dark_start_corner == 1 ? 0.000594171164 : (dark_start_corner == 2 ? 0.0102362955 : 0.00240887317)}
+.nodeset v(xdut.xrelease.mirror)={dark_start_corner == 1 ? 0.867002063 : (dark_start_corner == 2 ? 0.916071248 : 0.886394499)}
+.nodeset v(xdut.xrelease.stack)={dark_start_corner == 1 ? 0.0252764725 : (dark_start_corner == 2 ? 0.0302656587 : 0.0271093497)}
+.nodeset v(xdut.xrelease.tail)={dark_start_corner == 1 ? 0.000588440744 : (dark_start_corner == 2 ? 0.0100238236 : 0.00237885994)}
+.nodeset v(xdut.xselect.common)={dark_start_corner == 1 ? 0.755718849 : (dark_start_corner == 2 ? 0.897421082 : 0.822919396)}
+.nodeset v(xdut.xselect.extra_bat)={dark_start_corner == 1 ? 0.755720874 : (dark_start_corner == 2 ? 0.897426322 : 0.82292188)}
+.nodeset v(xdut.xselect.extra_out)={dark_start_corner == 1 ? 0.279559799 : (dark_start_corner == 2 ? 0.164871482 : 0.275000387)}
+.nodeset v(xdut.xselect.gate_bat)={dark_start_corner == 1 ? 7.15403803e-08 : (dark_start_corner == 2 ? 1.32691029e-06 : 2.30256948e-07)}
+.nodeset v(xdut.xselect.gate_bat_low)={dark_start_corner == 1 ? 4.78473944e-08 : (dark_start_corner == 2 ? 8.87486429e-07 : 1.54091614e-07)}
+.nodeset v(xdut.xselect.gate_bat_mid)={dark_start_corner == 1 ? 0.482954376 : (dark_start_corner == 2 ? 0.978996321 : 0.981784997)}
+.nodeset v(xdut.xselect.gate_out)={dark_start_corner == 1 ? 0.999986305 : (dark_start_corner == 2 ? 0.999918171 : 0.999979421)}
+.nodeset v(xdut.xselect.gate_out_low)={dark_start_corner == 1 ? 2.61856157e-10 : (dark_start_corner == 2 ? 1.95351741e-06 : 2.38843431e-08)}
+.nodeset v(xdut.xselect.gate_out_mid)={dark_start_corner == 1 ? 0.999986401 : (dark_start_corner == 2 ? 0.99993437 : 0.999979925)}
+.nodeset v(xdut.xselect.sense)={dark_start_corner == 1 ? 0.000434266635 : (dark_start_corner == 2 ? 0.00233109846 : 0.00116402013)}
+.nodeset v(xdut.xselect.sense_buf)={dark_start_corner == 1 ? 2.60612096e-08 : (dark_start_corner == 2 ? 4.79993511e-07 : 7.99291523e-08)}
+.nodeset v(xdut.xselect.sense_n)={dark_start_corner == 1 ? 0.999986566 : (dark_start_corner == 2 ? 0.999943307 : 0.999980558)}
+.nodeset v(xdut.xselect.sinkbat1)={dark_start_corner == 1 ? 0.00808198736 : (dark_start_corner == 2 ? 0.0102397342 : 0.00889112363)}
+.nodeset v(xdut.xselect.sinkbat2)={dark_start_corner == 1 ? 0.0200294992 : (dark_start_corner == 2 ? 0.0252574868 : 0.0220113941)}
+.nodeset v(xdut.xselect.sinkbat3)={dark_start_corner == 1 ? 0.0435274598 : (dark_start_corner == 2 ? 0.0544121696 : 0.0477332296)}
+.nodeset v(xdut.xselect.sinkout1)={dark_start_corner == 1 ? 0.0001079893 : (dark_start_corner == 2 ? 0.000568258907 : 0.000286810029)}
+.nodeset v(xdut.xselect.sinkout2)={dark_start_corner == 1 ? 0.000216361305 : (dark_start_corner == 2 ? 0.00114595878 : 0.000576377628)}
+.nodeset v(xdut.xselect.sinkout3)={dark_start_corner == 1 ? 0.000325119307 : (dark_start_corner == 2 ? 0.00173344905 : 0.00086876099)}
+.nodeset v(xdut.xselect.xhold.1)={dark_start_corner == 1 ? 0.99998666 : (dark_start_corner == 2 ? 0.99995246 : 0.999980975)}
+.nodeset v(xdut.xswitch.bat_off)={dark_start_corner == 1 ? 2.59927108e-08 : (dark_start_corner == 2 ? 4.77988505e-07 : 7.95869691e-08)}
+.nodeset v(xdut.xswitch.bat_on)={dark_start_corner == 1 ? 0.999986655 : (dark_start_corner == 2 ? 0.999948276 : 0.999980879)}
+.nodeset v(xdut.xswitch.bat_stack)={dark_start_corner == 1 ? 0.0194209881 : (dark_start_corner == 2 ? 0.0247080571 : 0.0211921972)}
+.nodeset v(xdut.xswitch.gate_bat)={dark_start_corner == 1 ? 2.07539255e-07 : (dark_start_corner == 2 ? 3.15343307e-06 : 7.29085676e-07)}
+.nodeset v(xdut.xswitch.gate_bat_mid)={dark_start_corner == 1 ? 1.04755806e-07 : (dark_start_corner == 2 ? 1.59890227e-06 : 3.6895695e-07)}
+.nodeset v(xdut.xswitch.gate_out)={dark_start_corner == 1 ? 0.999980382 : (dark_start_corner == 2 ? 0.999804908 : 0.999952535)}
+.nodeset v(xdut.xswitch.gate_out_mid)={dark_start_corner == 1 ? 0.0392003252 : (dark_start_corner == 2 ? 0.0520920427 : 0.0476160774)}
+.nodeset v(xdut.xswitch.middle)={dark_start_corner == 1 ? 1.79351774e-06 : (dark_start_corner == 2 ? 0.000689797583 : 2.21277204e-05)}
+.nodeset v(xdut.xswitch.out_off)={dark_start_corner == 1 ? 0.999986519 : (dark_start_corner == 2 ? 0.999942509 : 0.99998033)}
+.nodeset v(xdut.xswitch.out_on)={dark_start_corner == 1 ? 3.0667676e-06 : (dark_start_corner == 2 ? 0.000211767013 : 1.60935965e-05)}
+.nodeset v(xdut.xswitch.out_stack)={dark_start_corner == 1 ? 2.02045504e-06 : (dark_start_corner == 2 ? 0.000119906566 : 1.055474e-05)}
+.nodeset v(xdut.xswitch.ready_mid)={dark_start_corner == 1 ? 4.87662132e-07 : (dark_start_corner == 2 ? 2.73663296e-05 : 2.65145234e-06)}
+.nodeset v(xdut.xswitch.ready_n)={dark_start_corner == 1 ? 0.999986575 : (dark_start_corner == 2 ? 0.999943929 : 0.999980602)}
+.nodeset v(xdut.xtest.cascode)={dark_start_corner == 1 ? 2.19031416e-08 : (dark_start_corner == 2 ? 1.29325067e-06 : 1.22882903e-07)}
+.nodeset v(xdut.xtest.fold)={dark_start_corner == 1 ? 0.000109009722 : (dark_start_corner == 2 ? 0.00035135361 : 5.12051333e-05)}
+.nodeset v(xdut.xtest.head)={dark_start_corner == 1 ? 0.194912496 : (dark_start_corner == 2 ? 0.196075401 : 0.19137464)}
+.nodeset v(xdut.xtest.mirror)={dark_start_corner == 1 ? 3.06747938e-06 : (dark_start_corner == 2 ? 0.000602978702 : 3.62705209e-05)}
+.nodeset v(xdut.xtest.pull)={dark_start_corner == 1 ? 4.19279051e-08 : (dark_start_corner == 2 ? 2.82075913e-07 : 1.08492382e-07)}
+.nodeset v(xdut.xtest.switched)={dark_start_corner == 1 ? 5.43215008e-05 : (dark_start_corner == 2 ? 4.95108065e-06 : 9.18840334e-06)}
+.nodeset v(xdut.xtest.tail)={dark_start_corner == 1 ? 0.166632435 : (dark_start_corner == 2 ? 0.164000236 : 0.163713251)}
+.nodeset v(xdut.xtest.test_n)={dark_start_corner == 1 ? 0.999986275 : (dark_start_corner == 2 ? 0.999941518 : 0.999979146)}
+.nodeset v(xdut.xtest.test_on)={dark_start_corner == 1 ? 2.22737473e-08 : (dark_start_corner == 2 ? 1.38913095e-06 : 1.24954551e-07)}
+.nodeset v(xdut.xtest.xc1.1)={dark_start_corner == 1 ? 2.19031416e-08 : (dark_start_corner == 2 ? 1.29325067e-06 : 1.22882903e-07)}
+.nodeset v(xdut.xvref.diode)={dark_start_corner == 1 ? 0.271568002 : (dark_start_corner == 2 ? 0.189539276 : 0.224313131)}
+.nodeset v(xdut.xvref.feed_1)={dark_start_corner == 1 ? 0.973503191 : (dark_start_corner == 2 ? 0.965853354 : 0.970651332)}
+.nodeset v(xdut.xvref.feed_2)={dark_start_corner == 1 ? 0.990105335 : (dark_start_corner == 2 ? 0.987129802 : 0.989010669)}
 .nodeset v(xdut.xvref.xr1.dt)={dark_start_corner == 1 ? 0 : (dark_start_corner == 2 ? 0 : 0)}

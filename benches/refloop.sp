@@ -12,7 +12,7 @@ rbattery battery vaux 10
 * the current that the mirror and the start-up return flows on into the
 * source.
 vforce nbias 0 0
-xref vaux 0 vref nbias pbias bias_ok ptat_ref
+xref vaux 0 nbias pbias bias_ok ptat_ref
 xvref vaux 0 pbias vref vref_gen
 
 .control

@@ -8,7 +8,7 @@
 vbat bat 0 {vbat}
 rbat bat vaux 10
 
-xref vaux 0 vref nbias pbias bias_ok ptat_ref
+xref vaux 0 nbias pbias bias_ok ptat_ref
 xvref vaux 0 pbias vref vref_gen
 
 * Load vref with the gates of the comparators, amplifier and clamp

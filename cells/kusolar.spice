@@ -3,7 +3,7 @@
 .subckt kusolar vin vbat vout vload ready test ipad vpad vss
 
 * reference and bias
-xref vaux vss vref nbias pbias bias_ok ptat_ref
+xref vaux vss nbias pbias bias_ok ptat_ref
 xvref vaux vss pbias vref vref_gen
 
 * regulator

@@ -1,21 +1,28 @@
 * PTAT bias reference
 
-.subckt ptat_ref vaux vss vref nbias pbias bias_ok
+.subckt ptat_ref vaux vss nbias pbias bias_ok
 
 * Form the core pair
-* 1u x 4u: the nbias unit that every sink in the macro copies
+* 1u x 4u: the nbias unit that every sink in the macro copies. A stack of units
+* here would read 1 mV apart from a single copy, because DIBL at the low VDS of
+* the stack differs, and the test-pad copy would be 6 percent high at ss, 0 C.
 xm1 nbias nbias vss vss sg13_lv_nmos w=1u l=4u ng=1
-* 8 fingers: K = 8 puts about 67 mV across xr1
-xm2 pbias nbias ptat vss sg13_lv_nmos w=8u l=4u ng=8
+* K = 8 puts about 67 mV across xr1, two in series at four times the area
+xm2 pbias nbias ptat_1 vss sg13_lv_nmos w=16u l=4u ng=16
+xm2b ptat_1 nbias ptat vss sg13_lv_nmos w=16u l=4u ng=16
 
 * Mirror the core
-* 1u x 4u: the pbias unit
-xm3 pbias pbias vaux vaux sg13_lv_pmos w=1u l=4u ng=1
-xm4 nbias pbias vaux vaux sg13_lv_pmos w=1u l=4u ng=1
+* Stacks of three, each three pbias units (1u x 4u) wide
+xm3 pbias pbias pbias_1 vaux sg13_lv_pmos w=3u l=4u ng=3
+xm3b pbias_1 pbias pbias_2 vaux sg13_lv_pmos w=3u l=4u ng=3
+xm3c pbias_2 pbias vaux vaux sg13_lv_pmos w=3u l=4u ng=3
+xm4 nbias pbias copy_1 vaux sg13_lv_pmos w=3u l=4u ng=3
+xm4b copy_1 pbias copy_2 vaux sg13_lv_pmos w=3u l=4u ng=3
+xm4c copy_2 pbias vaux vaux sg13_lv_pmos w=3u l=4u ng=3
 
 * Set I_B
-* 138 segments of 50u: 22.6 Mohm, I_B = 3.0 nA at tt
-xr1 ptat vss vss rhigh w=0.5u l=50u b=137
+* 125 segments of 50u: 20.5 Mohm, I_B = 3.0 nA at tt
+xr1 ptat vss vss rhigh w=0.5u l=50u b=124
 
 * Start the core
 * start sits low while the core is off, so xm5 feeds nbias from vaux. Once the
@@ -31,13 +38,20 @@ xm7 start vss vss vss sg13_lv_nmos w=0.15u l=40u ng=1
 * millisecond at ss and 0 C.
 xc1 start vss cap_cmim w=6u l=6u
 
-* Sense VREF, I_B/2 from two series units
+* Copy the VREF branch
+* The detector reads its own copy of vref_gen, because the sense gate below draws 0.1 to
+* 0.3 nA, which would pull VREF down by 8 to 18 mV.
+xm22 vref_copy pbias vaux vaux sg13_lv_pmos w=1u l=4u ng=1
+xr4 vref_copy diode_copy vss rhigh w=0.5u l=50u b=471
+xm23 diode_copy diode_copy vss vss sg13_lv_nmos w=0.3u l=200u ng=2
+
+* Sense the VREF copy, I_B/2 from two series units
 xm8 sense_mid pbias vaux vaux sg13_lv_pmos w=1u l=4u ng=1
 xm9 sense pbias sense_mid vaux sg13_lv_pmos w=1u l=4u ng=1
 * The sense device and its resistor copy the VREF diode and R', so the
 * threshold (0.40 V at tt) follows VREF over process and temperature.
-* 0.15u x 200u: the VREF diode's width at twice its length
-xm10 sense vref valid vss sg13_lv_nmos w=0.15u l=200u ng=1
+* 0.15u x 200u: one finger of the VREF diode, at twice its current density
+xm10 sense vref_copy valid vss sg13_lv_nmos w=0.15u l=200u ng=1
 * 601 segments of 50u in all: 98.6 Mohm, same width and segment as xr1
 xr2 valid hyst vss rhigh w=0.5u l=50u b=49
 xr3 hyst vss vss rhigh w=0.5u l=50u b=550
@@ -76,21 +90,27 @@ xc4 bias_ok vss cap_cmim w=10u l=10u
 
 * Estimate the wire loads (written by tools/wire_load.py)
 cwire_bias_ok bias_ok vss 3.0f
+cwire_copy_1 copy_1 vss 2.6f
+cwire_copy_2 copy_2 vss 2.6f
 cwire_detect detect vss 3.5f
 cwire_detect_1 detect_1 vss 2.0f
 cwire_detect_2 detect_2 vss 2.0f
 cwire_detect_3 detect_3 vss 2.0f
 cwire_detect_n detect_n vss 3.0f
+cwire_diode_copy diode_copy vss 2.9f
 cwire_hyst hyst vss 2.5f
-cwire_nbias nbias vss 6.8f
-cwire_pbias pbias vss 5.3f
-cwire_ptat ptat vss 2.8f
+cwire_nbias nbias vss 10.0f
+cwire_pbias pbias vss 10.7f
+cwire_pbias_1 pbias_1 vss 2.6f
+cwire_pbias_2 pbias_2 vss 2.6f
+cwire_ptat ptat vss 3.6f
+cwire_ptat_1 ptat_1 vss 5.2f
 cwire_sense sense vss 3.0f
 cwire_sense_mid sense_mid vss 2.0f
 cwire_start start vss 3.0f
 cwire_starve starve vss 2.0f
 cwire_valid valid vss 2.5f
-cwire_vaux vaux vss 5.5f
-cwire_vref vref vss 1.5f
+cwire_vaux vaux vss 6.6f
+cwire_vref_copy vref_copy vss 2.5f
 
 .ends ptat_ref
