@@ -39,7 +39,7 @@ vipad ipaddrv 0 0.6
 ripad ipaddrv ipad 100
 
 * Place the macro
-xref vaux 0 nbias pbias bias_ok ptat_ref
+xref vaux 0 vref nbias pbias bias_ok ptat_ref
 xvref vaux 0 pbias vref vref_gen
 xamp vin vaux 0 vref vfb nbias irep gate error_amp
 xpass vin gate vout irep pass_stage
@@ -68,10 +68,7 @@ if $?settled
   * Solve the DC operating point from the settled nodesets, with no transient fallback
   echo "testpad: DC operating point from the settled state"
   * A failed operating point ends ngspice here, so no figure follows it.
-  * Newton needs up to 150 iterations from the settled state at tt since the
-  * reference's mirror became stacks, so the limit is raised from 100 to 300.
   optran 1 1 1 0 0 0
-  option itl1=300
   set strict_errorhandling
   op
   unset strict_errorhandling

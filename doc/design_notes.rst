@@ -39,6 +39,65 @@ Slow bias_ok edge
    inverters now buffer it, and 150 fF on bias_ok limits its slew so that the hysteresis loop
    does not close in nanoseconds, where ngspice stopped.
 
+VREF loaded by the detector
+   The bias_ok detector's sense gate sat on VREF and drew 92 pA at tt and 318 pA at ff and
+   70 C, which pulled VREF down by 9.7 and 23 mV. The detector now reads its own copy of the
+   VREF branch in ptat_ref (a pbias unit, an rhigh of the same segment and the diode of
+   vref_gen), at the cost of one I_B from VAUX. With the copy alone, VREF read 0.485, 0.506 and
+   0.517 V at tt, ss and 0 C, and ff and 70 C, against 0.475, 0.501 and 0.494 V before (vref
+   testbench on the cells of 1aa29e7 with the copy added).
+
+VREF centred over the corners
+   VREF rises by about 0.9 mV/K at tt, which keeps ss at 0 C and ff at 70 C close together and
+   leaves tt lowest. R' is now 472 segments and R 125 segments, and VREF reads 0.4578, 0.4775
+   and 0.4927 V at tt, ss and 0 C, and ff and 70 C, within 17.7 mV of 0.475 V. VOUT at 10 uA
+   reads 0.904, 0.943 and 0.986 V (vref and dcop testbenches, commit 26a174e). The crossings of
+   the ranges were not rerun, and the slope puts ss at 70 C highest.
+
+VOUT spread from mismatch
+   ``make vout-spread`` moves each device of ptat_ref, vref_gen, error_amp, pass_stage,
+   fb_divider and ov_clamp by one sigma of the PDK's mismatch, one at a time, and solves the
+   whole macro's operating point at 10 uA from a settled state. A MOS device moves by its
+   delvto and by a current factor that combines factuo, dw and dl, and an rhigh resistor by its
+   rsh, w and l draws. On the cells of 1aa29e7 with the detector copy and a centred VREF, the
+   sigma was 41.9 mV at tt (13.8 percent at 3 sigma). The reference core gave 62 percent of the
+   variance, led by the pbias diode (28.4 mV, because its shift reaches both the core mirror and
+   the VREF feed) and the nbias diode (14.1 mV). The VREF feed gave 23 percent (19.9 mV) and the
+   amplifier's mirror load and fold sinks 14 percent.
+
+   The pbias diode, its copy into nbias and the VREF feed are now stacks of three devices, each
+   three units wide (nine times the area), the K = 8 device is two 16-finger devices in series
+   (four times), and the VREF diode has two 0.15u fingers at 200u (four times). The nbias diode
+   stays a single unit. As a stack of nine units it sat 1 mV above a single unit at the same
+   current, because DIBL at the low VDS inside the stack differs, and the test-pad copy read
+   6.2 percent high at ss and 0 C. The amplifier's input pair gives 1.6 mV and keeps its size.
+
+   ======  =========  ========  =======  =============================================
+   Corner  VOUT (V)   Sigma mV  3 sigma  Largest parts (sigma, mV)
+   ======  =========  ========  =======  =============================================
+   tt      0.9043     25.8      8.55 %   nbias diode 15.8, amplifier mirror load 12.4
+   ss_cold 0.9428     26.5      8.44 %   nbias diode 15.9, amplifier mirror load 13.6
+   ff_hot  0.9860     27.5      8.36 %   amplifier cascodes 17.0, nbias diode 11.4
+   ======  =========  ========  =======  =============================================
+
+   The figures are from ``make vout-spread`` at commit 26a174e. Thirty mismatch samples of the
+   regulation testbench at tt at the same commit read 0.857 to 0.942 V with a sigma of 24.2 mV
+   (8.07 percent at 3 sigma). On the 30 samples of an earlier build, the shifts predicted from
+   each sample's own draws matched the samples within 3.5 mV rms, and the low samples read up
+   to 12 mV below the prediction. The 8 percent aim is not met yet. The next cuts are the
+   nbias unit, which every sink copies, and the amplifier's mirrors and cascodes. A core with
+   K = 32 as one 32-finger device settled with bias_ok low and VREF at 0.18 V and was dropped.
+
+Regulator testbenches after the reference change
+   At commit 26a174e, loop at ss and 0 C stops with "timestep too small" at vin at 0.43 ms of
+   its cell-up transient, zeroload at ss and 0 C and at ff and 70 C fails at the first point of
+   its DC sweep to zero load, and testpad at tt fails its operating point from the settled
+   state. All of them run on 1aa29e7. Raising the DC iteration limit of testpad to 1000 did
+   not help, the cause is not traced, and the testbenches are unchanged. In the regulation
+   run, ff and 70 C sample 1 stops with "timestep too small" at vbat at 1.65 ms. On an earlier
+   build, two such stops were samples whose VOUT passed the cell's 1.0 V, where the selector
+   flips.
+
 Test-pad copy not accurate enough
    At L = 4 um the LV NMOS current rises 40 percent from a VDS of 0.1 V to 0.6 V, and at ff and
    70 C nbias is only 49 mV, so a plain cascode could not hold the copy within 2 percent. A

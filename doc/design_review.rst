@@ -191,8 +191,9 @@ were simulated on the blocks.
        which lowers VREF by 9.7 and 23 mV and VOUT by about 19 and 46 mV. No row fails, but the
        term is unmatched and grows tenfold from ss at 0 C to ff at 70 C.
      - low
-     - Feed the detector from its own copy of the VREF branch. Not built yet.
-     - vref testbench (row vref_range); listed in signoff/pending.
+     - The detector reads its own copy of the VREF branch (a pbias unit, the rhigh and the
+       diode of vref_gen), so VREF carries no detector current.
+     - vref testbench (row vref_range); regulation testbench (row vout_10ua).
    * - C5
      - The selector's hysteresis measures 9 to 17 mV, against the 20 mV planned. Both driven
        devices are on together for 80 ns at a handover, never neither, and VAUX stays above
