@@ -12,7 +12,7 @@ xm2 pbias nbias ptat_1 vss sg13_lv_nmos w=16u l=4u ng=16
 xm2b ptat_1 nbias ptat vss sg13_lv_nmos w=16u l=4u ng=16
 
 * Mirror the core
-* Stacks of three, each three pbias units (1u x 4u) wide
+* Stacks of three, each three pbias units (1u x 4u) wide, for matching
 xm3 pbias pbias pbias_1 vaux sg13_lv_pmos w=3u l=4u ng=3
 xm3b pbias_1 pbias pbias_2 vaux sg13_lv_pmos w=3u l=4u ng=3
 xm3c pbias_2 pbias vaux vaux sg13_lv_pmos w=3u l=4u ng=3
@@ -40,7 +40,7 @@ xc1 start vss cap_cmim w=6u l=6u
 
 * Copy the VREF branch
 * The detector reads its own copy of vref_gen, because the sense gate below draws 0.1 to
-* 0.3 nA, which would pull VREF down by 8 to 18 mV.
+* 0.3 nA, which would pull VREF down by 10 to 23 mV.
 xm22 vref_copy pbias vaux vaux sg13_lv_pmos w=1u l=4u ng=1
 xr4 vref_copy diode_copy vss rhigh w=0.5u l=50u b=471
 xm23 diode_copy diode_copy vss vss sg13_lv_nmos w=0.3u l=200u ng=2
