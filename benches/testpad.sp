@@ -39,7 +39,7 @@ vipad ipaddrv 0 0.6
 ripad ipaddrv ipad 100
 
 * Place the macro
-xref vaux 0 vref nbias pbias bias_ok ptat_ref
+xref vaux 0 nbias pbias bias_ok ptat_ref
 xvref vaux 0 pbias vref vref_gen
 xamp vin vaux 0 vref vfb nbias irep gate error_amp
 xpass vin gate vout irep pass_stage
