@@ -12,13 +12,10 @@ xm2 pbias nbias ptat_1 vss sg13_lv_nmos w=16u l=4u ng=16
 xm2b ptat_1 nbias ptat vss sg13_lv_nmos w=16u l=4u ng=16
 
 * Mirror the core
-* Stacks of three, each three pbias units (1u x 4u) wide, for matching
-xm3 pbias pbias pbias_1 vaux sg13_lv_pmos w=3u l=4u ng=3
-xm3b pbias_1 pbias pbias_2 vaux sg13_lv_pmos w=3u l=4u ng=3
-xm3c pbias_2 pbias vaux vaux sg13_lv_pmos w=3u l=4u ng=3
-xm4 nbias pbias copy_1 vaux sg13_lv_pmos w=3u l=4u ng=3
-xm4b copy_1 pbias copy_2 vaux sg13_lv_pmos w=3u l=4u ng=3
-xm4c copy_2 pbias vaux vaux sg13_lv_pmos w=3u l=4u ng=3
+* 3u x 12u: nine pbias units of area, for matching. A stack of three 3u x 4u units
+* stopped Newton at the first point of the regulator testbenches' DC sweeps.
+xm3 pbias pbias vaux vaux sg13_lv_pmos w=3u l=12u ng=3
+xm4 nbias pbias vaux vaux sg13_lv_pmos w=3u l=12u ng=3
 
 * Set I_B
 * 125 segments of 50u: 20.5 Mohm, I_B = 3.0 nA at tt
@@ -42,7 +39,7 @@ xc1 start vss cap_cmim w=6u l=6u
 * The detector reads its own copy of vref_gen, because the sense gate below draws 0.1 to
 * 0.3 nA, which would pull VREF down by 10 to 23 mV.
 xm22 vref_copy pbias vaux vaux sg13_lv_pmos w=1u l=4u ng=1
-xr4 vref_copy diode_copy vss rhigh w=0.5u l=50u b=471
+xr4 vref_copy diode_copy vss rhigh w=0.5u l=50u b=492
 xm23 diode_copy diode_copy vss vss sg13_lv_nmos w=0.3u l=200u ng=2
 
 * Sense the VREF copy, I_B/2 from two series units
@@ -90,8 +87,6 @@ xc4 bias_ok vss cap_cmim w=10u l=10u
 
 * Estimate the wire loads (written by tools/wire_load.py)
 cwire_bias_ok bias_ok vss 3.0f
-cwire_copy_1 copy_1 vss 2.6f
-cwire_copy_2 copy_2 vss 2.6f
 cwire_detect detect vss 3.5f
 cwire_detect_1 detect_1 vss 2.0f
 cwire_detect_2 detect_2 vss 2.0f
@@ -100,9 +95,7 @@ cwire_detect_n detect_n vss 3.0f
 cwire_diode_copy diode_copy vss 2.9f
 cwire_hyst hyst vss 2.5f
 cwire_nbias nbias vss 10.0f
-cwire_pbias pbias vss 10.7f
-cwire_pbias_1 pbias_1 vss 2.6f
-cwire_pbias_2 pbias_2 vss 2.6f
+cwire_pbias pbias vss 7.5f
 cwire_ptat ptat vss 3.6f
 cwire_ptat_1 ptat_1 vss 5.2f
 cwire_sense sense vss 3.0f

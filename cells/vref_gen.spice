@@ -10,10 +10,10 @@ xm1b feed_1 pbias feed_2 vaux sg13_lv_pmos w=3u l=4u ng=3
 xm1c feed_2 pbias vaux vaux sg13_lv_pmos w=3u l=4u ng=3
 
 * Add the PTAT term
-* 472 segments of 50u: 77.5 Mohm, same width and segment as the reference's
-* resistor, so R'/R = 3.78 holds over corners. VREF then sits 17 mV below 0.475 V
+* 493 segments of 50u: 80.9 Mohm, same width and segment as the reference's
+* resistor, so R'/R = 3.94 holds over corners. VREF then sits 19 mV below 0.475 V
 * at tt and as far above it at ff, 70 C.
-xr1 vref diode vss rhigh w=0.5u l=50u b=471
+xr1 vref diode vss rhigh w=0.5u l=50u b=492
 
 * Set the diode near its zero-TC point
 * Two 0.15u fingers at 200u: moderate inversion at 3 nA, which balances VREF
