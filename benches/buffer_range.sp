@@ -99,43 +99,47 @@ end
 if $cell_up = 0
   echo "buffer_range: DC sweep of VIN at 1 uA"
   save allv
-  dc vscale 0 1 0.004
+  * The regulator turns on regeneratively near VIN 0.5 V, and a step of 0.001 there
+  * loses the solution, so the sweep steps by 0.0002 throughout.
+  dc vscale 0 1 0.0002
   if $sim_status > 0
     echo "buffer_range: DC sweep of VIN did not converge, no figures"
     quit
   end
-  if length(v(vout)) < 251
+  if length(v(vout)) < 5001
     echo "buffer_range: DC sweep of VIN stopped early, no figures"
     quit
   end
   set filetype=binary
   write light.raw
-  * point 250 is the 1 uA state
-  let cell_high = v(vout)[250] gt v(vbat)[250]
+  * point 5000 is the 1 uA state
+  let cell_high = v(vout)[5000] gt v(vbat)[5000]
   set cell_high = "$&cell_high"
 
   * Sweep again to 500 uA
   echo "buffer_range: DC sweep to 500 uA"
   alter vloadlevel dc = 5e-4
   save v(vout) v(gate) v(vaux) v(xselect.sense_n)
-  dc vscale 0 2 0.004
+  * The regulator turns on regeneratively near VIN 0.5 V, and a step of 0.001 there
+  * loses the solution, so the sweep steps by 0.0002 throughout.
+  dc vscale 0 2 0.0002
   if $sim_status > 0
     echo "buffer_range: DC sweep to 500 uA did not converge, no figures"
     quit
   end
-  if length(v(vout)) < 501
+  if length(v(vout)) < 10001
     echo "buffer_range: DC sweep to 500 uA stopped early, no figures"
     quit
   end
-  * point 500 is the 500 uA state
-  let sense_n = v(xselect.sense_n)[500]
-  let aux = v(vaux)[500]
+  * point 10000 is the 500 uA state
+  let sense_n = v(xselect.sense_n)[10000]
+  let aux = v(vaux)[10000]
   if sense_n > 0.1 * aux & sense_n < 0.9 * aux
     echo "buffer_range: selector undecided, no figures"
     quit
   end
-  let gate_500u_v = v(gate)[500]
-  let vout_500u_v = v(vout)[500]
+  let gate_500u_v = v(gate)[10000]
+  let vout_500u_v = v(vout)[10000]
   set gate_500u_v = "$&gate_500u_v"
   set vout_500u_v = "$&vout_500u_v"
 

@@ -102,12 +102,14 @@ end
 if $cell_up = 0
   echo "divider_ac: DC sweep of VIN and the load to 500 uA"
   save allv
-  dc vscale 0 2 0.004
+  * The regulator turns on regeneratively near VIN 0.5 V, and a step of 0.001 there
+  * loses the solution, so the sweep steps by 0.0002 throughout.
+  dc vscale 0 2 0.0002
   if $sim_status > 0
     echo "divider_ac: DC sweep did not converge, no figures"
     quit
   end
-  if length(v(vout)) < 501
+  if length(v(vout)) < 10001
     echo "divider_ac: DC sweep stopped early, no figures"
     quit
   end

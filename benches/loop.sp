@@ -104,19 +104,21 @@ if $cell_up = 0
   let row_load = @vloadlevel[dc]
   echo "loop: DC sweep of VIN and the load to $&row_load A"
   save allv
-  dc vscale 0 3 0.004
+  * The regulator turns on regeneratively near VIN 0.5 V, and a step of 0.001 there
+  * loses the solution, so the sweep steps by 0.0002 throughout.
+  dc vscale 0 3 0.0002
   if $sim_status > 0
     echo "loop: DC sweep did not converge, no figures"
     quit
   end
-  if length(v(vout)) < 751
+  if length(v(vout)) < 15001
     echo "loop: DC sweep stopped early, no figures"
     quit
   end
   set filetype=binary
   write swept.raw
-  * point 500 is scale 2, the 10 uA state
-  let vout_10u = v(vout)[500]
+  * point 10000 is scale 2, the 10 uA state
+  let vout_10u = v(vout)[10000]
   set vout_10u = "$&vout_10u"
   shell python3 $ROOT/benches/settle_nodeset.py swept.raw run.sp swept.sp stage=swept
   source swept.sp

@@ -113,27 +113,29 @@ end
 if $cell_up = 0
   echo "zeroload: DC sweep of VIN and the load to 10 uA"
   save allv
-  dc vscale 0 2 0.004
+  * The regulator turns on regeneratively near VIN 0.5 V, and a step of 0.001 there
+  * loses the solution, so the sweep steps by 0.0002 throughout.
+  dc vscale 0 2 0.0002
   if $sim_status > 0
     echo "zeroload: DC sweep to 10 uA did not converge, no figures"
     quit
   end
-  if length(v(vout)) < 501
+  if length(v(vout)) < 10001
     echo "zeroload: DC sweep to 10 uA stopped early, no figures"
     quit
   end
   set filetype=binary
   write loaded.raw
-  * point 250 is the 1 uA state and point 500 the 10 uA state
-  let sense_n = v(xselect.sense_n)[500]
-  let aux = v(vaux)[500]
+  * point 5000 is the 1 uA state and point 10000 the 10 uA state
+  let sense_n = v(xselect.sense_n)[10000]
+  let aux = v(vaux)[10000]
   if sense_n > 0.1 * aux & sense_n < 0.9 * aux
     echo "zeroload: selector undecided, no figures"
     quit
   end
-  let vout_10u = v(vout)[500]
+  let vout_10u = v(vout)[10000]
   set vout_10u = "$&vout_10u"
-  let cell_high = v(vout)[250] gt v(vbat)[250]
+  let cell_high = v(vout)[5000] gt v(vbat)[5000]
   set cell_high = "$&cell_high"
 
   * Decide how the load comes off

@@ -407,7 +407,12 @@ Regulator benches need a DC sweep
    load in DC from its nodesets, and solve the final operating point from the sweep's last
    point. Where VOUT sits above VBAT at light load (ff, 70 C), a short transient first lowers
    the cell by 0.1 V so that the selector decides, and the sweep raises it back. A step of
-   0.004 of the sweep works at every corner, and the next coarser one failed at ff, 70 C.
+   0.004 of the sweep worked at every corner on the first cut's reference. Once the reference
+   was enlarged for matching, the sweeps of loop, amp_pole, buffer_range, divider_ac and
+   zeroload lost the solution at tt, ss, 0 C and ff, 70 C where the regulator turns on
+   regeneratively near VIN 0.5 V (the gate falls from 0.39 to 0.15 V within 5 mV of VIN at
+   tt). A step of 0.001 still failed there and 0.0002 passed, so the first sweep of each of
+   these testbenches now steps by 0.0002, which adds about 20 s to each run.
    reltol=1e-4, which the transients need, broke the sweep at ss, 0 C, so each pass sets its own
    options.
 
