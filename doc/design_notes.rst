@@ -99,6 +99,97 @@ Regulator testbenches after the reference change
    "timestep too small" at vbat at 1.65 ms. Two such stops on an earlier build were samples
    whose VOUT passed the cell's 1.0 V, where the selector flips.
 
+Test-pad copy not accurate enough
+   At L = 4 um the LV NMOS current rises 40 percent from a VDS of 0.1 V to 0.6 V, and at ff and
+   70 C nbias is only 49 mV, so a plain cascode could not hold the copy within 2 percent. A
+   regulated cascode now forces the copy's drain equal to nbias.
+
+Switch on the copy's gate injected current
+   An NMOS switch on the 100-finger copy's gate injected 2 nA into nbias at ff and 70 C. The
+   gate is now tied to nbias and the path is cut at the pad.
+
+Regulator
+---------
+
+Mirror offset turned the loop positive
+   An LV NMOS mirror under the diode-loaded output had a 26 percent offset from DIBL, which
+   turned the loop into positive feedback at 1 uA. An HV NMOS mirror fixed it.
+
+Five-transistor amplifier could not start
+   With VOUT at 0 V the tail node followed VFB down and the output could not rise. The folded
+   cascode, with its output branch fed from VIN, starts from any VFB.
+
+Replica feedback destabilised heavy loads
+   Replica feedback through the tail left the bias loop near neutral, and the phase margin fell
+   to -49 and -69 degrees at 100 and 500 uA. A bleed of I_rep/8 on the output fixed it, and
+   eight pull-down copies brought the load error at ss, 0 C and 500 uA from -2.5 to -1.4
+   percent.
+
+Operating points with VOUT below ground
+   With the replica's common gate at VFB and an ideal load, operating points were found with VOUT
+   below ground. The common gate moved to VREF, and the testbench loads fade out below 0.1 V.
+
+Start-up inrush
+   Start-up is regenerative through the replica, and the inrush reached 20 mA. The pull-down is
+   now capped at 1.5 uA (a 500-unit sink), which caps the inrush near 3 mA.
+
+Gate top gap at ff and 70 C
+   At zero load the pass gate sits 69 mV below VIN at ff_hot, because the loop is still
+   regulating: the pass device leaks 10.5 nA with its gate at VIN, less than the divider draws.
+   A constant pull-up reached 17 mV but broke operating-point convergence and was taken out.
+   The row buffer_top_gap stays open.
+
+Dim-light charging
+   In dropout the replica's drain sits 10 to 20 mV below VIN, so the replica reads 30 to 50
+   percent of the gate diode's current and the amplifier's bias grows until the macro draws
+   about 85 nA against the 55 nA available at 0.9 V. Three attempts did not close it: a
+   replica-scaled pull-down limit, a dead zone that takes I_B off the replica current, and more
+   pull-down copies. A fourth, which biases the common gate from a matched diode below VAUX,
+   charged at every preset at tt and ss, 0 C but stopped the loop testbench's operating point
+   from converging at ss, 0 C, so it was not adopted. The row dim_light_charging stays open.
+
+Limit cycle of the replica bias loop
+   The review of the first cut found that the regulator limit-cycled at tt, VIN 1.2 V and
+   100 uA (VOUT 5 mV and the gate 351 mV peak to peak at 1.7 kHz), and from 20 uA up at 1.3 to
+   1.8 V at every corner. The replica's share of 3 I_rep into the tail closed a bias loop of
+   gain near one in weak and moderate inversion, and the loop testbench had read the resulting
+   right-half-plane pole as a margin of more than 180 degrees. The share is now 1 I_rep. The
+   settle testbench then reads under 0.11 mV peak to peak in all 18 cases of the row settling,
+   and the loop testbench no longer prints a margin where the phase rises above zero. The cost
+   is gain at full load: the load error at 500 uA is -3.6 percent at ss, 0 C (row
+   loop_in_regulation, open). Doubling the output bleed to I_rep/4, to damp the limit cycles of
+   some mismatch samples at 10 uA, left five of ten ss, 0 C samples of the regulation testbench
+   without a dark-start operating point, so it was not kept.
+
+Slow start at VIN 1.1 V
+   With the smaller replica share the regulator starts slowly at ss, 0 C and VIN 1.1 V. The
+   pull-down of the pass gate is limited by the tail current, which grows only with the replica
+   current, and near dropout the replica leaves saturation with the pass device. Two of ten
+   samples of vout_10ua were still at 0.51 and 0.57 V 8 ms after power-up, and two monitor
+   samples never reached the connect level. At 1.3 V the start-up takes under 3 ms at every
+   corner. Not fixed yet.
+
+Source-follower buffer, attempt 1
+   The first attempt at the buffer that the specification names, after its design review
+   (doc/design_review.rst, D1 to D6), kept the amplifier output X at high impedance, drove the
+   pass gate from an sg13_hv PMOS follower with its well on the gate and a pull-up of I_B plus
+   2 I_rep, and pulled the gate below the follower's floor with a helper of 32 copies behind a
+   21 I_B limiter. It is kept on branch issue7-buffer and is not in the macro. The follower's
+   floor sits near 0.7 V at ss, 0 C, so the helper held the gate at every load there and at most
+   loads at tt, and the follower acted only within about 0.1 V of VIN, as D1 predicted. With the
+   tail scaled by the replica, more replica current moves X down, lowers the gate and raises
+   the replica current again, a bias loop with a gain near one. The regulator then limit-cycled
+   at about 20 kHz (8 to 72 mV at every tt case of the settling testbench), with X's pole at
+   about 125 krad/s and 54 dB of gain at X at 100 uA. Filtering the replica share at 0.16 ms
+   still oscillated, and at 1.5 ms it became a slow relaxation in which X saturates at VIN and
+   the adaptive bias collapses. A fixed tail of 17 I_B stops that but costs about 300 nA. Other
+   findings of the attempt: the divider's body capacitance makes VFB lag VOUT by about
+   1 percent at 0.25 V/ms (a 1.3 to 1.6 pF feed-forward capacitor from VOUT to VFB cancels it
+   at tt), VOUT reaches VREF through ov_clamp's gate-drain capacitance (about 1e-3 at 6 Hz),
+   and a replica sense gate at VREF reads several times its share in dropout. The next attempt
+   needs a fresh review of an amplifier bias that closes no positive loop through X and of a
+   slew boost or clamp on X within the dim-light budget.
+
 Source-follower buffer, attempt 2
    Three concepts for the second attempt were reviewed before design (doc/design_review.rst,
    second and third reviews of the gate buffer and the review of the revised gate driver). A
