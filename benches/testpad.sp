@@ -108,17 +108,18 @@ if $?settled
 else
 
   * Settle the pad current from a power-up
-  * Only the last 0.1 ms is kept, because every net is saved for the nodesets.
+  * Only the last 0.1 ms is kept, because every net is saved for the nodesets. From a 5 ms
+  * power-up the operating point at tt failed on the enlarged reference, and 10 ms serve.
   echo "testpad: power-up with test high, no operating point taken"
   save allv i(vipad) @n.xref.xm1.nsg13_lv_nmos[ids]
-  tran 0.1u 5m 4.9m 20u uic
+  tran 0.1u 10m 9.9m 20u uic
   let last = length(time) - 1
-  if time[last] < 4.999m
+  if time[last] < 9.999m
     echo "testpad: transient stopped early, no figures"
     quit
   end
-  meas tran ipad_a avg i(vipad) from=4.9m to=5m
-  meas tran bias_a avg @n.xref.xm1.nsg13_lv_nmos[ids] from=4.9m to=5m
+  meas tran ipad_a avg i(vipad) from=9.9m to=10m
+  meas tran bias_a avg @n.xref.xm1.nsg13_lv_nmos[ids] from=9.9m to=10m
   let ipad_na = -ipad_a*1e9
   let bias_na = bias_a*1e9
   let error_pct = 100*(ipad_na/100 - bias_na)/bias_na
