@@ -75,13 +75,14 @@ VOUT spread from mismatch
    ======  =========  ========  =======  =============================================
    Corner  VOUT (V)   Sigma mV  3 sigma  Largest parts (sigma, mV)
    ======  =========  ========  =======  =============================================
-   tt      0.9043     25.8      8.55 %   nbias diode 15.8, amplifier mirror load 12.4
-   ss_cold 0.9428     26.5      8.44 %   nbias diode 15.9, amplifier mirror load 13.6
-   ff_hot  0.9860     27.5      8.36 %   amplifier cascodes 17.0, nbias diode 11.4
+   tt      0.9003     25.8      8.58 %   nbias diode 15.8, amplifier mirror load 12.4
+   ss_cold 0.9352     26.4      8.46 %   nbias diode 15.7, amplifier mirror load 13.6
+   ff_hot  0.9895     27.6      8.36 %   amplifier cascodes 17.0, nbias diode 11.5
    ======  =========  ========  =======  =============================================
 
-   The figures are from ``make vout-spread`` at commit 26a174e. Thirty mismatch samples of the
-   regulation testbench at tt at the same commit read 0.857 to 0.942 V with a sigma of 24.2 mV
+   The figures are from ``make vout-spread`` on the merged cells (commit 4bc4b68, the single
+   long pbias diode and R' of 493 segments). Thirty mismatch samples of the regulation
+   testbench at tt at commit 26a174e read 0.857 to 0.942 V with a sigma of 24.2 mV
    (8.07 percent at 3 sigma). On the 30 samples of an earlier build, the shifts predicted from
    each sample's own draws matched the samples within 3.5 mV rms, and the low samples read up
    to 12 mV below the prediction. The 8 percent aim is not met yet. The next cuts are the
