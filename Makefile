@@ -36,6 +36,8 @@ dark-start: $(DEPS)
 # Run the shortest testbench of each block at the crossings of the specification's ranges
 # The runs sit outside CI. Each prints its rows, and a missed row does not stop the others.
 CROSSING_BENCHES := vref refloop loop divider_ac zeroload monitor crossing darkleak testpad
+# Only these take VIN, so only they run at the VIN crossing
+CROSSING_VIN_BENCHES := loop divider_ac zeroload monitor testpad
 CROSSINGS := ss_cold:temp=70 ff_hot:temp=0 ff_hot:vdd=1.1
 
 crossings: $(DEPS)
@@ -43,9 +45,11 @@ crossings: $(DEPS)
 	@status=0; : > build/crossings/summary.txt; \
 	for crossing in $(CROSSINGS); do \
 		corner=$${crossing%%:*}; setting=$${crossing#*:}; \
+		benches="$(CROSSING_BENCHES)"; \
+		case $$setting in vdd=*) benches="$(CROSSING_VIN_BENCHES)";; esac; \
 		log=build/crossings/$$corner-$$setting.log; \
 		echo "signoff sim at $$corner, $$setting (log in $$log)"; \
-		$(SIGNOFF) sim signoff/kusolar.toml $(CROSSING_BENCHES) --corner $$corner \
+		$(SIGNOFF) sim signoff/kusolar.toml $$benches --corner $$corner \
 			--at $$setting --samples 2 --out build/crossings/$$corner-$$setting > $$log 2>&1; \
 		grep '^row ' $$log | sed "s/^/$$corner $$setting: /" | tee -a build/crossings/summary.txt; \
 		if grep -q 'SIGNOFF ERROR' $$log || ! grep -q '^row ' $$log; then \

@@ -510,6 +510,40 @@ Start-up at 1.1 V and the tester's connect level moved with the dark start
    sweep, an error of 2.24 percent in row tester_ratios at ss, 0 C. Both rows stay open for
    the regulator and monitor rework.
 
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs the shortest testbench of each block, with two mismatch samples, at ss
+and 70 C, ff and 0 C, and ff and 70 C with VIN 1.1 V (only the testbenches that take VIN run at
+the last). On the merged cells (commit aef99d6 with the crossing target's VIN fix) 41 rows
+were met there. The rows below were not.
+
+==========================  ====================  ==========================================
+Crossing                    Row                   Figure
+==========================  ====================  ==========================================
+ss, 70 C                    vref_range            0.524 V against at most 0.5225 V
+ss, 70 C                    phase_margin,         no value: the loop and divider_ac DC sweeps
+                            loop_in_regulation,   lose the solution
+                            divider_phase,
+                            gate_reach
+ss, 70 C                    monitor_settled       1.82 mV in one of two samples
+ff, 0 C                     vref_range            0.401 V against at least 0.4275 V
+ff, 0 C                     monitor_settled       4.97 mV in one of two samples
+ff, 70 C, VIN 1.1 V         loop_in_regulation    -2.04 % at 500 uA against 2 %
+ff, 70 C, VIN 1.1 V         zero_load,            no value: the zeroload DC sweep loses the
+                            clamp_loop_margin     solution
+==========================  ====================  ==========================================
+
+VREF rises by 0.93 mV/K at tt, because its diode sits near its zero-TC point and the PTAT term
+adds its own slope, so the crossings of slow with hot and fast with cold leave the range. A
+stacked pair of weak-inversion diodes (two 2u x 20u) with R' of 510 segments turns the slope
+to about -0.5 mV/K and narrows the span over the four extremes to 86 mV, all inside the range
+(hand run of ptat_ref and vref_gen alone). It puts VREF at 0.523 V at ss_cold, though, where
+VOUT's mismatch samples would then cross the limit of vout_10ua, so it was not built. signoff
+sim takes the rhigh and MIM corners from each corner of the locked limits, so no testbench
+runs resistors and capacitors against the transistors. The same hand run with them swapped
+gives VREF of 0.504 and 0.565 V at ss and 0 or 70 C and 0.374 and 0.472 V at ff and 0 or 70 C.
+
 Wire loads
 ----------
 
