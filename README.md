@@ -99,6 +99,11 @@ table, or the unit tests will fail:
 
     make dark-start
 
+Two longer studies run outside CI. `make crossings` runs the shortest testbench of each block
+at the crossings of the specification's ranges (slow and hot, fast and cold, fast and hot at
+VIN 1.1 V), and `make vout-spread` prints each device's share of the VOUT spread from
+mismatch at 10 uA. Their last results are in doc/design_notes.rst.
+
 ## Tools
 
 | Tool | Use |
