@@ -25,42 +25,44 @@ production tester can read the bias and the thresholds.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 59b94fe, with an
-empty HOME (465 s on 8 cores, `SIGNOFF OPEN`, 33 of 47 specification items met). They are
-schematic figures with estimated wire loads. tt is 1.2 V and 27 C, ss_cold 1.1 V and 0 C,
-ff_hot 1.8 V and 70 C, with the backup cell at 1.0 V. Rows marked open are in signoff/pending
-with their reasons.
+The figures below come from one run of `.ci/run` on a clean clone of commit eda30ae, with an
+empty HOME (374 s on 8 cores, `SIGNOFF OPEN`, 43 of 54 specification items met, the planted
+fault caught). They are schematic figures with estimated wire loads. tt is 1.2 V and 27 C,
+ss_cold 1.1 V and 0 C, ff_hot 1.8 V and 70 C, with the backup cell at 1.0 V. Rows marked open
+are in signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst of three corners | State |
 |---|---|---|---|---|
-| Quiescent power, load off | at most 160 nW | 59.1 nW | (tt only) | met |
-| VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.858 to 1.024 V | 1.080 V (ss_cold) | met |
-| Droop, 1 uA to 500 uA in 1 us, VIN 1.3 V | at most 50 mV | 13.8 mV | 18.4 mV (ff_hot) | met |
-| Phase margin, 1 uA to 500 uA | at least 45 deg | 89.8 deg | 88.6 deg (ss_cold) | met |
-| Start-up to 90 percent, VIN 1.3 V | at most 10 ms | 2.86 ms | 2.86 ms (tt) | met |
-| Connect threshold over regulated VOUT, with mismatch | 0.736 to 0.864 | 0.796 to 0.840 | 0.777 (ss_cold) | met |
-| Release threshold over regulated VOUT, with mismatch | 0.552 to 0.648 | 0.588 to 0.620 | 0.576 (ff_hot) | met |
-| Test-pad current against 100 I_B | within 5 percent | -0.35 percent | 1.39 percent (ff_hot) | met |
+| Quiescent power, load off | at most 160 nW | 82.7 nW | (tt only) | met |
+| VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.867 to 0.964 V | 1.040 V (ff_hot); ff_hot sample 5 gives no value | open |
+| Droop, 1 uA to 500 uA in 1 us, VIN 1.3 V | at most 50 mV | 13.7 mV | 18.3 mV (ff_hot) | met |
+| Phase margin, 1 uA to 500 uA | at least 45 deg | 89.8 deg | 87.8 deg (ss_cold) | met |
+| Start-up to 90 percent, VIN 1.3 V | at most 10 ms | 2.81 ms | 2.81 ms (tt) | met |
+| Connect threshold over regulated VOUT, with mismatch | 0.736 to 0.864 | 0.787 to 0.835 | 0.760 (ff_hot) | met |
+| Release threshold over regulated VOUT, with mismatch | 0.552 to 0.648 | 0.582 to 0.618 | 0.573 (ff_hot) | met |
+| Test-pad current against 100 I_B | within 5 percent | -0.31 percent | -2.21 percent (ff_hot) | met |
+| Test path loop phase margin | at least 45 deg | 75.7 deg | 75.7 deg (tt) | met |
 | System function, steps done | 4 of 4 | 4 | 4 at every corner | met |
-| Reference start-up to 90 percent | at most 1 ms | 0.011 ms | 0.098 ms (ff_hot) | met |
+| Reference start-up to 90 percent | at most 1 ms | 0.010 ms | 0.012 ms (ss_cold) | met |
 | Zero-current operating point over settled bias | 0.9 to 1.1 | no figure | no figure | open |
-| Threshold ratios from pad readings | at most 1 percent | 0.56 percent | 2.24 percent (ss_cold) | open |
+| Threshold ratios from pad readings | at most 1 percent | 0.54 percent | 2.35 percent (ss_cold) | open |
 | Model against transistors | at most 10 mV | | | open, no model yet |
-| Quiescent current at ff_hot (stretch) | at most 300 nA | | 194 nA | met |
+| Quiescent current at ff_hot (stretch) | at most 300 nA | | no figure | open |
 | Line regulation, VIN 1.1 to 1.8 V (stretch) | at most 30 mV | 4.5 mV | 11.9 mV (ff_hot) | met |
 
 The project's own rows from the design reviews (doc/design_review.rst) are in
 signoff/kusolar.toml, and `make test` prints their figures with the rows above. Among them,
-the test path's loop has 87.2 and 86.4 degrees of phase margin at tt and ss_cold but no
-crossover at ff_hot, start-up at VIN 1.1 V takes 10.08 ms at ss_cold against 10 ms, and some
-mismatch samples limit-cycle at 10 uA. All of these are open in signoff/pending.
+the load error at 500 uA is -3.54 percent at ss_cold against 2 percent, the pass gate stays
+92 mV below VIN at zero load at ff_hot, dim light does not charge VOUT from 0.9 V at ff_hot,
+and 11 of 30 mismatch samples limit-cycle at 10 uA by more than 1 mV. All of these are open
+in signoff/pending. The regulator still drives the pass gate in current mode, not through the
+source-follower buffer that the specification names, which is open as well.
 
 ![System testbench at tt](doc/system_tt.png)
 
-The plot was drawn by `make` on the cells and testbenches of commit ac5fa2d, with the
-transmission-gate load switch. It shows the system testbench at tt: the cells
-in bright light, the sensor load raised from 10 uA to 500 uA, darkness at 70 nA of light, and
-bright light again.
+The plot was drawn by benches/plot_system.py from the system testbench of the same CI run. It
+shows the system testbench at tt: the cells in bright light, the sensor load raised from
+10 uA to 500 uA, darkness at 70 nA of light, and bright light again.
 
 ## Pins
 
