@@ -59,7 +59,7 @@ crossings: $(DEPS)
 	exit $$status
 
 # Print the mismatch contributions to VOUT at 10 uA, one device moved by one sigma at a time
-# The runs sit outside CI. A sample run of regulation at the same corner cross-checks the total.
+# The runs sit outside CI. Mismatch samples of the regulation testbench can cross-check the total.
 vout-spread: $(DEPS)
 	$(PYTHON) benches/vout_spread.py build/vout_spread
 

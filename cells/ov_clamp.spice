@@ -22,6 +22,7 @@ xmirout out sense vout vout sg13_lv_pmos w=1u l=4u ng=1
 * Shunt VOUT
 * A PMOS, because out idles near VOUT and the shunt then leaks picoamperes. An LV NMOS
 * here would see the tail level of about 0.4 V on its gate and draw microamperes.
+* 1u x 1u: about 1 uA with VFB 30 mV above VREF at tt, ten times the 100 nA of the clamp row
 xshunt vss out vout vout sg13_lv_pmos w=1u l=1u ng=1
 
 * Estimate the wire loads (written by tools/wire_load.py)

@@ -38,16 +38,21 @@ xc1 start vss cap_cmim w=6u l=6u
 * Copy the VREF branch
 * The detector reads its own copy of vref_gen, because the sense gate below draws 0.1 to
 * 0.3 nA, which would pull VREF down by 10 to 23 mV.
+* 1u x 4u: one pbias unit, I_B. A single unit is enough, because the detector needs only
+* to follow VREF, not to match it.
 xm22 vref_copy pbias vaux vaux sg13_lv_pmos w=1u l=4u ng=1
+* 493 segments of 50u: the R' of vref_gen
 xr4 vref_copy diode_copy vss rhigh w=0.5u l=50u b=492
+* 0.3u x 200u in two fingers: the VREF diode of vref_gen
 xm23 diode_copy diode_copy vss vss sg13_lv_nmos w=0.3u l=200u ng=2
 
 * Sense the VREF copy, I_B/2 from two series units
 xm8 sense_mid pbias vaux vaux sg13_lv_pmos w=1u l=4u ng=1
 xm9 sense pbias sense_mid vaux sg13_lv_pmos w=1u l=4u ng=1
 * The sense device and its resistor copy the VREF diode and R', so the
-* threshold (0.40 V at tt) follows VREF over process and temperature.
-* 0.15u x 200u: one finger of the VREF diode, at twice its current density
+* threshold, I_B times 31.6 Mohm (about 95 mV) below VREF, follows VREF over
+* process and temperature.
+* 0.15u x 200u: one finger of the VREF diode, at I_B/2 and so at its current density
 xm10 sense vref_copy valid vss sg13_lv_nmos w=0.15u l=200u ng=1
 * 601 segments of 50u in all: 98.6 Mohm, same width and segment as xr1
 xr2 valid hyst vss rhigh w=0.5u l=50u b=49

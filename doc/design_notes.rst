@@ -218,7 +218,7 @@ Clamp on LV devices
    As LV NMOS the pair's tail rises to about 0.4 V, and an LV NMOS shunt driven from that level
    drew 1.7 to 5.5 uA idle (hand run of the clamp alone at tt, ss and 0 C, ff and 70 C). The
    pair now drives a PMOS shunt from the other side, so out idles near VOUT and the shunt leaks
-   picoamperes. With it, zeroload gives a clamp margin of 90.7, 83.7 and 85.2 degrees and a
+   picoamperes. With it (commit 1ee0a61), zeroload gives a clamp margin of 90.7, 83.7 and 85.2 degrees and a
    zero-load error of 1.52, 1.24 and 3.46 percent at tt, ss_cold and ff_hot (2.28 percent at
    ff_hot before, as the weaker shunt lets VOUT sit higher), and quiescent power at tt is
    unchanged at 85.3 nW.
@@ -393,7 +393,7 @@ Test path loop without gain at ff and 70 C
    15 mV below its source, which left the amplifier's output at 35 mV with its mirror output
    in triode. A 1.5 nA leak of the amplifier's test-off pull-down and a fold diode at 43 mV
    offset it by a further 10 mV. The cascode device is now 8u x 0.5u, the mirror 0.5u x 8u and
-   the pull-down 0.15u x 0.13u. testpad then gives 75.7, 77.2 and 76.2 degrees and a pad error
+   the pull-down 0.15u x 0.13u. testpad then gives (commit 074d989) 75.7, 77.2 and 76.2 degrees and a pad error
    of -0.31, -0.32 and -2.25 percent at tt, ss_cold and ff_hot (-0.35, -0.36 and 1.39 percent
    before).
 
