@@ -5,9 +5,11 @@ sensor chip. A low-dropout regulator takes VIN from two series photovoltaic cell
 and holds VOUT at 0.95 V on an external 10 uF capacitor. A voltage monitor connects the sensor
 front end (VLOAD) to VOUT once VOUT passes 0.8 of its regulated value, and hands it to a 1.0 V
 backup cell (VBAT) when VOUT falls below 0.6 of it. Every block except the pass device runs in
-subthreshold from one PTAT current reference with a unit bias of 3 nA. A TEST pin mirrors the
-bias a hundredfold onto a pad and routes a second pad into both comparators, so that a
-production tester can read the bias and the thresholds.
+subthreshold from one PTAT current reference with a unit bias of 3 nA. The reference and every
+bias run from the higher of VOUT and VBAT, so the backup cell must be fitted and charged to
+1.0 V for the macro to start. With the cell flat or absent, the macro does not start from VIN
+alone. A TEST pin mirrors the bias a hundredfold onto a pad and routes a second pad into both
+comparators, so that a production tester can read the bias and the thresholds.
 
 ```
  VIN ──┬── error_amp ──► gate driver ──► pass_stage (HV PMOS + replica) ──┬── VOUT ── 10 uF
@@ -34,7 +36,7 @@ are in signoff/pending with their reasons.
 | Row | Limit | tt | Worst of three corners | State |
 |---|---|---|---|---|
 | Quiescent power, load off | at most 160 nW | 82.7 nW | (tt only) | met |
-| VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.867 to 0.964 V | 1.040 V (ff_hot); ff_hot sample 5 gives no value | open |
+| VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.867 to 0.964 V | 1.040 V (ff_hot) over the other 29 samples of tt, ss_cold and ff_hot, and ff_hot sample 5 gives no value. Fails at ff and 0 C, where VREF is 0.401 V | open |
 | Droop, 1 uA to 500 uA in 1 us, VIN 1.3 V | at most 50 mV | 13.7 mV | 18.3 mV (ff_hot) | met |
 | Phase margin, 1 uA to 500 uA | at least 45 deg | 89.8 deg | 87.8 deg (ss_cold) | met |
 | Start-up to 90 percent, VIN 1.3 V | at most 10 ms | 2.81 ms | 2.81 ms (tt) | met |
@@ -69,7 +71,7 @@ shows the system testbench at tt: the cells in bright light, the sensor load rai
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vin | supply | 1.1 to 1.8 V | photovoltaic input |
-| vbat | supply | 1.0 V | backup cell |
+| vbat | supply | 1.0 V | backup cell, which must be fitted and charged for the macro to start, because VIN alone does not start it |
 | vout | output | 0.95 V | regulated output, 10 uF external |
 | vload | output | VOUT or VBAT | switched supply of the sensor front end, at least 10 nF external |
 | ready | output | VAUX logic | high while VLOAD is on VOUT |
