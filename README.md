@@ -31,7 +31,8 @@ The figures below come from one run of `.ci/run` on a clean clone of commit eda3
 empty HOME (374 s on 8 cores, `SIGNOFF OPEN`, 43 of 54 specification items met, the planted
 fault caught). They are schematic figures with estimated wire loads. tt is 1.2 V and 27 C,
 ss_cold 1.1 V and 0 C, ff_hot 1.8 V and 70 C, with the backup cell at 1.0 V. Rows marked open
-are in signoff/pending with their reasons.
+are in signoff/pending with their reasons. The row of the whole macro's phase margin at VIN
+1.8 V and 0 C comes from a later `signoff run` of the tree that added its testbench.
 
 | Row | Limit | tt | Worst of three corners | State |
 |---|---|---|---|---|
@@ -39,6 +40,7 @@ are in signoff/pending with their reasons.
 | VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.867 to 0.964 V | 1.040 V (ff_hot) over the other 29 samples of tt, ss_cold and ff_hot, and ff_hot sample 5 gives no value. Fails at ff and 0 C, where VREF is 0.401 V | open |
 | Droop, 1 uA to 500 uA in 1 us, VIN 1.3 V | at most 50 mV | 13.7 mV | 18.3 mV (ff_hot) | met |
 | Phase margin, 1 uA to 500 uA | at least 45 deg | 89.8 deg | 87.8 deg (ss_cold) | met |
+| Phase margin of the whole macro, 30 to 200 uA, VIN 1.8 V and 0 C, smallest over every unity-gain crossing | at least 45 deg | -174.7 deg | -174.7 deg (tt, 30 uA) | open, fails at 1.8 V and 0 C |
 | Start-up to 90 percent, VIN 1.3 V | at most 10 ms | 2.81 ms | 2.81 ms (tt) | met |
 | Connect threshold over regulated VOUT, with mismatch | 0.736 to 0.864 | 0.787 to 0.835 | 0.760 (ff_hot) | met |
 | Release threshold over regulated VOUT, with mismatch | 0.552 to 0.648 | 0.582 to 0.618 | 0.573 (ff_hot) | met |
