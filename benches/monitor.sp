@@ -78,11 +78,10 @@ if lag_run > 0.5
 else
   echo "monitor: VIN up from the dark start and 500 uA discharge"
 end
-* The step is held to 30 us, and to 10 us with the slow discharge. At 50 us three runs
-* in ten at ff, 70 C stopped with 'timestep too small' where VOUT crosses VBAT or at the
-* release, and at 30 us the slow release at ss, 0 C stopped likewise. A failed operating
-* point ends ngspice here, and a stopped run gives no figures.
-let step = 30u - lag_run * 20u
+* The step is held to 20 us, and to 10 us with the slow discharge. Longer steps stopped
+* runs with 'timestep too small' where VOUT crosses VBAT (ff, 70 C) or at the slow release
+* (ss, 0 C). A failed operating point ends ngspice here, and a stopped run gives no figures.
+let step = 20u - lag_run * 10u
 optran 1 1 1 0 0 0
 set strict_errorhandling
 tran $&step $&finish

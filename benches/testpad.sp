@@ -19,7 +19,7 @@
 * Feed the supplies
 * VIN starts at the VOUT preset, so that the pass device's drain junction is
 * never forward biased under uic.
-vin in 0 dc {vdd} pwl(0 0.94 10u {vdd})
+vin in 0 dc {vdd} pwl(0 0.85 10u {vdd})
 rin in vin 10
 cvin vin 0 5n
 vbat bat 0 dc {vbat} pwl(0 0 10u {vbat})
@@ -59,8 +59,11 @@ xtest vaux 0 test vout vpad nbias ipad ltop copy copy_sense test_path
 vbreak copy_sense copy dc 0 ac 0
 ibreak 0 copy dc 0 ac 0
 
-* Start near the regulated output with the latch reset
-.ic v(vout)=0.94 v(q)=0 v(qb)=0
+* Start below the regulated output with the latch reset
+* From a preset above it, VOUT at zero load sinks back only through the divider and was
+* still 40 mV high after 10 ms at tt, where the operating point then failed. From below,
+* the regulator charges VOUT to its settled value within the power-up.
+.ic v(vout)=0.85 v(q)=0 v(qb)=0
 
 .control
 if $?settled
@@ -108,8 +111,7 @@ if $?settled
 else
 
   * Settle the pad current from a power-up
-  * Only the last 0.1 ms is kept, because every net is saved for the nodesets. From a 5 ms
-  * power-up the operating point at tt failed on the enlarged reference, and 10 ms serve.
+  * Only the last 0.1 ms is kept, because every net is saved for the nodesets.
   echo "testpad: power-up with test high, no operating point taken"
   save allv i(vipad) @n.xref.xm1.nsg13_lv_nmos[ids]
   tran 0.1u 10m 9.9m 20u uic

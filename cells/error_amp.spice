@@ -36,10 +36,13 @@ xcascsrc casc pbias_in vin vin sg13_hv_pmos w=2u l=1u ng=1
 xcascdiode casc casc cascmid vss sg13_hv_nmos w=2u l=1u ng=1
 xcasclow cascmid cascmid vss vss sg13_lv_nmos w=2u l=4u ng=2
 
-* input pair, own well on the tail
+* Form the input pair
+* Keep the wells on vaux. A well on the tail, whose voltage follows the replica share, would
+* kick the high-impedance VREF through the reference gate and lift the replica loop's gain
+* over one near 3 kHz at VIN 1.8 V and 0 C.
 * 8u x 2u: moderate inversion at the 500 nA tail of full load keeps the tail node under 0.9 V
-xinref fold1 vref tail tail sg13_lv_pmos w=8u l=2u ng=4
-xinfb fold2 vfb tail tail sg13_lv_pmos w=8u l=2u ng=4
+xinref fold1 vref tail vaux sg13_lv_pmos w=8u l=2u ng=4
+xinfb fold2 vfb tail vaux sg13_lv_pmos w=8u l=2u ng=4
 
 * fold sinks, 2 I_B fixed plus 6 I_rep each
 xsinkfix1 fold1 nbias vss vss sg13_lv_nmos w=2u l=4u ng=2

@@ -162,6 +162,27 @@ Limit cycle of the replica bias loop
    some mismatch samples at 10 uA, left five of ten ss, 0 C samples of the regulation testbench
    without a dark-start operating point, so it was not kept.
 
+Replica loop lifted over one through VREF
+   At VIN 1.8 V and 0 C the whole macro's return ratio fell through 0 dB at 0.3 to 1 kHz and
+   rose over it again at 2 to 8 kHz from 30 to 150 uA, with margins down to -174.7 degrees at
+   tt (row macro_phase_margin, ``signoff run`` of commit 1f02253). The loop testbench had
+   missed it, because it runs each corner at its own VIN, reads only the first crossing and
+   leaves the comparators and the test path off VREF. A hand run of that tree at tt, 1.8 V,
+   0 C and 50 uA, with the main loop open, VOUT held and the replica loop broken at the replica
+   diode, read the replica loop's gain as 0.72 up to 300 Hz, rising to 1.04 at 3 to 10 kHz.
+   Holding VREF removed the rise. The input pair's wells sat on the tail, whose voltage follows
+   the replica share, so the reference gate's well capacitance kicked the high-impedance VREF
+   and added a positive differential input in the middle band. The wells now sit on VAUX, and
+   the same hand run reads a peak of 0.82. macro_phase_margin then reads 90.9, 90.9 and 90.1
+   degrees at tt, ss_cold and ff_hot, with one crossing at every load. In a hand run of the
+   droop testbench at tt, 1.8 V and 0 C with the step cut to 1 to 50 uA, the gate moves 18 uV
+   peak to peak 11 ms after the step, against 6.3 mV and growing before. Three other cures
+   were tried and not kept: 10 pF on VREF made READY rise in the preset run of refstart at tt
+   (row preset_safe), a bleed of I_rep/2 cut the replica loop's gain to 0.34 but moved the
+   load error at 500 uA to -3.09 percent at tt, and 32 pull-down copies with the wells still
+   on the tail raised the replica loop's gain to 1.69 in the middle band. The limit cycles of some mismatch samples
+   at 10 uA remain (rows regulation_settled and monitor_settled).
+
 Slow start at VIN 1.1 V
    With the smaller replica share the regulator starts slowly at ss, 0 C and VIN 1.1 V. The
    pull-down of the pass gate is limited by the tail current, which grows only with the replica
@@ -402,8 +423,9 @@ Regulator benches lost their stand-ins
    0 C (0.474 V at tt), and the load error at 500 uA grows to -6.1 percent there, with the gate
    at its 0.378 V floor (row loop_in_regulation). The gate still regulates 120 mV below VIN at
    zero load at ff, 70 C (row buffer_top_gap). The phase margin stays between 88.6 and 113
-   degrees. VREF follows 0.44 of the amplifier input at 1 kHz and 500 uA, which gives the
-   phase lead above 100 uA.
+   degrees. VREF followed 0.44 of the amplifier input at 1 kHz and 500 uA, which gave the
+   phase lead above 100 uA, until the input pair's wells moved off the tail (Replica loop
+   lifted over one through VREF).
 
 Regulator benches need a DC sweep
    A direct operating point from the cell-up state fails at tt and at ff, 70 C. The regulator
@@ -499,6 +521,21 @@ Power-up took a third of every whole-macro run
    high and the latch reset at time zero. Against the old power-up, VOUT at 10 uA moved by
    under 0.1 mV in every tt sample and the limit cycles of samples 2 and 10 were unchanged
    (regulation at tt).
+
+Test-pad operating point from an unsettled VOUT
+   From its 0.94 V preset, VOUT at zero load sinks back only through the divider. After the
+   10 ms power-up it was still 41 mV above its regulated 0.898 V at tt, and once the input
+   pair's wells moved to VAUX the operating point failed there. The preset is now 0.85 V, below
+   the regulated value at every corner, so the regulator charges VOUT to its settled state
+   within the power-up. testpad then gives the same figures as before at every corner
+   (-0.31, -0.32 and -2.21 percent, and 75.7, 77.2 and 76.1 degrees at tt, ss_cold and
+   ff_hot).
+
+Monitor run stopped where VOUT crosses the cell
+   With the input pair's wells on VAUX, monitor at ff, 70 C sample 4 stopped with "timestep
+   too small" at vbat at 9.86 ms, where VOUT rises through the cell's 1.0 V. The same run
+   passed with the largest step at 25, 20 or 15 us. The step is now 20 us, as in the crossing
+   testbench, and every monitor run of the ``signoff run`` of this change completed.
 
 Start-up at 1.1 V and the tester's connect level moved with the dark start
    From the settled dark state VOUT reaches 90 percent 10.08 ms after VIN ramps to 1.1 V at

@@ -313,6 +313,12 @@ schematic with wire loads.
      - low
      - ``make`` and ``make test`` install requirements.txt first.
      - .ci/run, which calls ``make test`` alone.
+   * - T13
+     - loop read only the first 0 dB crossing, at each corner's own VIN. At 1.8 V and 0 C the
+       macro recrossed 0 dB from 30 to 150 uA.
+     - high
+     - macro_loop reads every crossing of the whole macro.
+     - Row macro_phase_margin.
 
 Review of the gate buffer and the transmission gates
 ----------------------------------------------------
