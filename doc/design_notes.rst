@@ -620,6 +620,10 @@ quiescent      2      1.0          31
 the other 8    24     2.3
 =============  =====  ===========  ==========
 
+The clean-clone run of ``.ci/run`` on commit 7470c5a took 414 s of wall time and 50
+CPU-minutes on 8 cores, of which the spec check took 391 s. There macro_loop, added with that change, took
+5.4 CPU-minutes in 15 runs (22 s each), and monitor, with its step held to 20 us, 11.0 in 33.
+
 The monitor's three runs with the slow discharge take about 75 s each, because their step is
 held to 10 us. Before the dark start the same testbenches took 80 CPU-minutes. The two
 reference ramps of refstart now hold their step to 5 us instead of 1 us, which did not move

@@ -27,38 +27,37 @@ comparators, so that a production tester can read the bias and the thresholds.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit eda30ae, with an
-empty HOME (374 s on 8 cores, `SIGNOFF OPEN`, 43 of 54 specification items met, the planted
+The figures below come from one run of `.ci/run` on a clean clone of commit 7470c5a, with an
+empty HOME (414 s on 8 cores, `SIGNOFF OPEN`, 44 of 55 specification items met, the planted
 fault caught). They are schematic figures with estimated wire loads. tt is 1.2 V and 27 C,
 ss_cold 1.1 V and 0 C, ff_hot 1.8 V and 70 C, with the backup cell at 1.0 V. Rows marked open
-are in signoff/pending with their reasons. The row of the whole macro's phase margin at VIN
-1.8 V and 0 C comes from a later `signoff run` of the tree that added its testbench.
+are in signoff/pending with their reasons.
 
 | Row | Limit | tt | Worst of three corners | State |
 |---|---|---|---|---|
-| Quiescent power, load off | at most 160 nW | 82.7 nW | (tt only) | met |
-| VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.867 to 0.964 V | 1.040 V (ff_hot) over the other 29 samples of tt, ss_cold and ff_hot, and ff_hot sample 5 gives no value. Fails at ff and 0 C, where VREF is 0.401 V | open |
-| Droop, 1 uA to 500 uA in 1 us, VIN 1.3 V | at most 50 mV | 13.7 mV | 18.3 mV (ff_hot) | met |
-| Phase margin, 1 uA to 500 uA | at least 45 deg | 89.8 deg | 87.8 deg (ss_cold) | met |
-| Phase margin of the whole macro, 30 to 200 uA, VIN 1.8 V and 0 C, smallest over every unity-gain crossing | at least 45 deg | -174.7 deg | -174.7 deg (tt, 30 uA) | open, fails at 1.8 V and 0 C |
+| Quiescent power, load off | at most 160 nW | 82.6 nW | (tt only) | met |
+| VOUT at 10 uA, 10 mismatch samples a corner | 0.8075 to 1.0925 V | 0.869 to 0.964 V | 1.039 V (ff_hot) over the other 29 samples of tt, ss_cold and ff_hot, and ff_hot sample 5 gives no value. Fails at ff and 0 C, where VREF is 0.401 V | open |
+| Droop, 1 uA to 500 uA in 1 us, VIN 1.3 V | at most 50 mV | 14.0 mV | 18.3 mV (ff_hot) | met |
+| Phase margin, 1 uA to 500 uA | at least 45 deg | 88.8 deg | 88.0 deg (ss_cold) | met |
+| Phase margin of the whole macro, 30 to 200 uA, VIN 1.8 V and 0 C, smallest over every unity-gain crossing | at least 45 deg | 90.9 deg | 90.1 deg (ff_hot) | met |
 | Start-up to 90 percent, VIN 1.3 V | at most 10 ms | 2.81 ms | 2.81 ms (tt) | met |
-| Connect threshold over regulated VOUT, with mismatch | 0.736 to 0.864 | 0.787 to 0.835 | 0.760 (ff_hot) | met |
-| Release threshold over regulated VOUT, with mismatch | 0.552 to 0.648 | 0.582 to 0.618 | 0.573 (ff_hot) | met |
+| Connect threshold over regulated VOUT, with mismatch | 0.736 to 0.864 | 0.786 to 0.832 | 0.760 (ff_hot) | met |
+| Release threshold over regulated VOUT, with mismatch | 0.552 to 0.648 | 0.583 to 0.617 | 0.574 (ff_hot) | met |
 | Test-pad current against 100 I_B | within 5 percent | -0.31 percent | -2.21 percent (ff_hot) | met |
 | Test path loop phase margin | at least 45 deg | 75.7 deg | 75.7 deg (tt) | met |
 | System function, steps done | 4 of 4 | 4 | 4 at every corner | met |
 | Reference start-up to 90 percent | at most 1 ms | 0.010 ms | 0.012 ms (ss_cold) | met |
 | Zero-current operating point over settled bias | 0.9 to 1.1 | no figure | no figure | open |
-| Threshold ratios from pad readings | at most 1 percent | 0.54 percent | 2.35 percent (ss_cold) | open |
+| Threshold ratios from pad readings | at most 1 percent | 0.39 percent | 2.41 percent (ss_cold) | open |
 | Model against transistors | at most 10 mV | | | open, no model yet |
 | Quiescent current at ff_hot (stretch) | at most 300 nA | | no figure | open |
-| Line regulation, VIN 1.1 to 1.8 V (stretch) | at most 30 mV | 4.5 mV | 11.9 mV (ff_hot) | met |
+| Line regulation, VIN 1.1 to 1.8 V (stretch) | at most 30 mV | 4.4 mV | 11.6 mV (ff_hot) | met |
 
 The project's own rows from the design reviews (doc/design_review.rst) are in
 signoff/kusolar.toml, and `make test` prints their figures with the rows above. Among them,
-the load error at 500 uA is -3.54 percent at ss_cold against 2 percent, the pass gate stays
-92 mV below VIN at zero load at ff_hot, dim light does not charge VOUT from 0.9 V at ff_hot,
-and 11 of 30 mismatch samples limit-cycle at 10 uA by more than 1 mV. All of these are open
+the load error at 500 uA is -3.51 percent at ss_cold against 2 percent, the pass gate stays
+91 mV below VIN at zero load at ff_hot, dim light does not charge VOUT from 0.9 V at ff_hot,
+and 10 of 30 mismatch samples limit-cycle at 10 uA by more than 1 mV. All of these are open
 in signoff/pending. The regulator still drives the pass gate in current mode, not through the
 source-follower buffer that the specification names, which is open as well.
 
