@@ -61,7 +61,7 @@ ibreak 0 copy dc 0 ac 0
 
 * Start below the regulated output with the latch reset
 * From a preset above it, VOUT at zero load sinks back only through the divider and was
-* still 40 mV high after 10 ms at tt, where the operating point then failed. From below,
+* still 41 mV high after 10 ms at tt, where the operating point then failed. From below,
 * the regulator charges VOUT to its settled value within the power-up.
 .ic v(vout)=0.85 v(q)=0 v(qb)=0
 

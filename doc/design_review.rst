@@ -317,7 +317,7 @@ schematic with wire loads.
      - loop read only the first 0 dB crossing, at each corner's own VIN. At 1.8 V and 0 C the
        macro recrossed 0 dB from 30 to 150 uA.
      - high
-     - macro_loop reads every crossing of the whole macro.
+     - macro_loop reads every crossing of the macro.
      - Row macro_phase_margin.
 
 Review of the gate buffer and the transmission gates
