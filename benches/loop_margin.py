@@ -42,7 +42,7 @@ def crossings(frequency, ret):
     Gain in dB and phase are interpolated linearly in log frequency. The phase is unwrapped
     from the lowest frequency, where the loop must have gain and negative feedback. A crossing
     whose phase has risen above zero is read a whole turn lower, as a lag past -180 degrees,
-    because the nearest critical point lies there.
+    so that its margin is below zero and such a crossing never passes.
     """
     gain_db = 20 * np.log10(np.abs(ret))
     phase = np.degrees(np.unwrap(np.angle(ret)))

@@ -174,13 +174,14 @@ Replica loop lifted over one through VREF
    the replica share, so the reference gate's well capacitance kicked the high-impedance VREF
    and added a positive differential input in the middle band. The wells now sit on VAUX, and
    the same hand run reads a peak of 0.82. macro_phase_margin then reads 90.9, 90.9 and 90.1
-   degrees at tt, ss_cold and ff_hot, with one crossing at every load. In a hand run of the
-   droop testbench at tt, 1.8 V and 0 C with the step cut to 1 to 50 uA, the gate moves 18 uV
-   peak to peak 11 ms after the step, against 6.3 mV and growing before. Three other cures
-   were tried and not kept: 10 pF on VREF made READY rise in the preset run of refstart at tt
-   (row preset_safe), a bleed of I_rep/2 cut the replica loop's gain to 0.34 but moved the
-   load error at 500 uA to -3.09 percent at tt, and 32 pull-down copies with the wells still
-   on the tail raised the replica loop's gain to 1.69 in the middle band. The limit cycles of some mismatch samples
+   degrees at tt, ss_cold and ff_hot, with one crossing at every load (clean-clone CI run of
+   commit 7470c5a). In a hand run of the droop testbench at tt, 1.8 V and 0 C with the step
+   cut to 1 to 50 uA, the gate moves 18 uV peak to peak 11 ms after the step, against 6.3 mV
+   and growing before. Three other cures were tried on trial trees at tt and not kept: 10 pF
+   on VREF made READY rise in the preset run of refstart (row preset_safe), a bleed of I_rep/2
+   cut the replica loop's gain to 0.34 but moved the load error at 500 uA to -3.09 percent
+   (loop testbench), and 32 pull-down copies with the wells still on the tail raised the
+   replica loop's gain to 1.69 in the middle band. The limit cycles of some mismatch samples
    at 10 uA remain (rows regulation_settled and monitor_settled).
 
 Slow start at VIN 1.1 V
@@ -621,8 +622,9 @@ the other 8    24     2.3
 =============  =====  ===========  ==========
 
 The clean-clone run of ``.ci/run`` on commit 7470c5a took 414 s of wall time and 50
-CPU-minutes on 8 cores, of which the spec check took 391 s. There macro_loop, added with that change, took
-5.4 CPU-minutes in 15 runs (22 s each), and monitor, with its step held to 20 us, 11.0 in 33.
+CPU-minutes on 8 cores, of which the spec check took 391 s. There macro_loop, added with that
+change, took 5.4 CPU-minutes in 15 runs (22 s each), and monitor, with its step held to
+20 us, 11.0 in 33.
 
 The monitor's three runs with the slow discharge take about 75 s each, because their step is
 held to 10 us. Before the dark start the same testbenches took 80 CPU-minutes. The two
